@@ -1,0 +1,233 @@
+#!/usr/bin/env python3
+"""Whole-converter bench: reset, calibration, six DC conversions and the offset readout."""
+
+import math
+import os
+import pathlib
+import resource
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sirocco import measure  # noqa: E402
+from sirocco.measure import MeasureError  # noqa: E402
+
+COSIM_LIB = ROOT / "build" / "cosim" / "sirocco_cosim.so"
+LEVELS = ["analog/slice.spice", "analog/bank.spice", "analog/core.spice"]
+SLICES = 23
+
+# SCHEDULE (us)
+PERIOD = 1.0
+FIRST_EDGE = 0.5                # rising edges at 0.5, 1.5, ..
+RELEASE = 2.8                   # RST_N low across three rising edges
+CAL_EDGES = 18                  # the schedule below assumes this calibration length
+INPUTS_LSB = [3.5, 47.5, 128.5, 159.5, 224.5, 252.5]
+BRACKET_MV = [-2.0, -1.2, -0.8, -0.4, 0.4, 0.8, 1.2, 2.0]
+READ_BEFORE_EDGE = 0.05
+INPUT_RAMP = 0.02
+
+FIRST_RELEASED_EDGE = FIRST_EDGE + math.ceil((RELEASE - FIRST_EDGE) / PERIOD) * PERIOD
+CAL_DONE_EDGE = FIRST_RELEASED_EDGE + (CAL_EDGES - 1) * PERIOD
+FIRST_SAMPLE = CAL_DONE_EDGE + PERIOD
+LAST_CODE = FIRST_SAMPLE + 4 * len(INPUTS_LSB) - PERIOD
+TEST_RISE = LAST_CODE - 1.5
+BRACKET_MODE = FIRST_SAMPLE + 4 * (len(INPUTS_LSB) - 1) + 0.5
+STOP = LAST_CODE + 2 * len(BRACKET_MV) + 0.2
+
+
+def env(name):
+    try:
+        return os.environ[name]
+    except KeyError:
+        sys.exit(f"convert: {name} is not set")
+
+
+def pwl(points):
+    return " ".join(f"{time:.4f}u {value}" for time, value in points)
+
+
+def input_points(vrefn, lsb):
+    points, level = [], vrefn + INPUTS_LSB[0] * lsb
+    points.append((0.0, f"{level:.7f}"))
+    for index, code in enumerate(INPUTS_LSB[1:], start=1):
+        change = FIRST_SAMPLE + 4 * (index - 1) + 0.2
+        points.append((change, f"{level:.7f}"))
+        level = vrefn + code * lsb
+        points.append((change + INPUT_RAMP, f"{level:.7f}"))
+    return points
+
+
+def bracket_points():
+    points = [(0.0, f"{BRACKET_MV[0] * 1e-3:.6f}")]
+    for step in range(1, len(BRACKET_MV)):
+        change = LAST_CODE + 2 * step + 0.1
+        points.append((change, f"{BRACKET_MV[step - 1] * 1e-3:.6f}"))
+        points.append((change + INPUT_RAMP, f"{BRACKET_MV[step] * 1e-3:.6f}"))
+    return points
+
+
+def deck(header, netlist, vdd, vrefp, vrefn):
+    lsb = (vrefp - vrefn) / 256
+    controller = (ROOT / "benches" / "controller.inc").read_text()
+    controller = controller.replace("@COSIM_LIB@", str(COSIM_LIB))
+    includes = "\n".join(f".include {ROOT / level}" for level in LEVELS)
+    core_pins = " ".join(
+        ["VIN", "VREFP", "VREFN", "CLK", "TRACK_L", "CAL_L", "SELC_L", "SELK_L"]
+        + [f"SEL_L{j}" for j in range(16)] + ["EN_L"]
+        + [f"TR{k}_{bit}" for k in range(SLICES) for bit in range(6, -1, -1)]
+        + [f"CMP{k}" for k in range(SLICES)] + ["VDDA", "0"])
+    saves = " ".join(
+        ["v(clk)", "v(rst_n)", "v(cal_done)", "v(valid)", "v(trim_sat)", "v(vin)",
+         "v(xcore.t128)", "v(xcore.hold)", "v(vdda)", "v(vrefp)", "v(vrefn)",
+         "i(vdda)", "i(vrefp)", "i(vrefn)"]
+        + [f"v(dout{bit})" for bit in range(7, -1, -1)]
+        + [f"v(cmp{k})" for k in range(SLICES)]
+        + [f"v(tr{k}_{bit})" for k in range(SLICES) for bit in range(6, -1, -1)])
+    return f"""* sirocco-subrange whole-converter bench
+.include {header}
+.include {netlist}
+{includes}
+
+* SUPPLIES AND REFERENCES
+VDDA VDDA 0 {vdd}
+VREFP VREFP 0 {vrefp}
+VREFN VREFN 0 {vrefn}
+
+* CLOCK, RESET AND TEST
+VCLK CLK_SRC 0 PULSE(0 {vdd} {FIRST_EDGE}u 2n 2n {PERIOD / 2 * 1e3 - 2:.0f}n {PERIOD}u)
+RCLK CLK_SRC CLK 100
+VRST RST_SRC 0 PWL({pwl([(0, 0), (RELEASE, 0), (RELEASE + 0.002, vdd)])})
+RRST RST_SRC RST_N 2k
+VTEST TEST_SRC 0 PWL({pwl([(0, 0), (TEST_RISE, 0), (TEST_RISE + 0.002, vdd)])})
+RTEST TEST_SRC TEST 2k
+CTEST TEST 0 5f
+CRST RST_N 0 5f
+
+* INPUT THROUGH THE 10 KOHM SOURCE
+* The offset readout steps VIN about the tap 128 voltage of this same run.
+VCONV VCONV 0 PWL({pwl(input_points(vrefn, lsb))})
+VDELTA DELTA 0 PWL({pwl(bracket_points())})
+VMODE MODE 0 PWL({pwl([(0, 0), (BRACKET_MODE, 0), (BRACKET_MODE + INPUT_RAMP, 1)])})
+BVIN VIN_SRC 0 V = v(VCONV) + v(MODE) * (v(xcore.t128) + v(DELTA) - v(VCONV))
+RSRC VIN_SRC VIN 10k
+
+* CONVERTER
+XCORE {core_pins} core
+
+* CONTROLLER
+{controller}
+
+.options reltol=1e-4 method=gear
+.save {saves}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+tran 2n {STOP:.3f}u 0 5n
+wrdata waves.txt {saves}
+quit
+.endc
+.end
+"""
+
+
+def read_points(waves, vdd):
+    time = measure.column(waves, "time")
+    threshold = vdd / 2
+    figures = {}
+
+    clock = measure.column(waves, "v(clk)")
+    release = measure.first_rise(time, measure.column(waves, "v(rst_n)"), threshold)
+    done = measure.first_rise(time, measure.column(waves, "v(cal_done)"), threshold)
+    figures["cal_cycles"] = measure.cycles_between(time, clock, release, done, threshold)
+    print(f"cal_cycles = {figures['cal_cycles']}", flush=True)
+    if figures["cal_cycles"] != CAL_EDGES:
+        raise MeasureError(f"the input schedule assumes {CAL_EDGES} calibration cycles")
+
+    def bits(names, when):
+        return [measure.bit_at(time, measure.column(waves, name), when, threshold)
+                for name in names]
+
+    comparators = [f"v(cmp{k})" for k in range(SLICES)]
+    douts = [f"v(dout{bit})" for bit in range(7, -1, -1)]
+    codes, segments, counts = [], [], []
+    for index in range(len(INPUTS_LSB)):
+        sample = FIRST_SAMPLE + 4 * index
+        coarse = bits(comparators[4:19], (sample + 1 - READ_BEFORE_EDGE) * 1e-6)
+        fine = bits(comparators, (sample + 3 - READ_BEFORE_EDGE) * 1e-6)
+        after = (sample + 3.5) * 1e-6
+        if measure.bit_at(time, measure.column(waves, "v(valid)"), after, threshold) != 1:
+            raise MeasureError(f"VALID is low after conversion {index}")
+        codes.append(measure.word_at(time, [measure.column(waves, name) for name in douts],
+                                     after, threshold))
+        segments.append(sum(coarse))
+        counts.append(sum(fine))
+    ideal = [measure.ideal_code(0.7 + code * measure.LSB_V) for code in INPUTS_LSB]
+    figures["code_error_lsb"] = measure.worst_code_error(codes, ideal)
+    figures["overlap_margin_lsb"] = measure.overlap_margin(segments, counts)
+    for code, value, segment, count in zip(INPUTS_LSB, codes, segments, counts):
+        name = f"{code:g}".replace(".", "p")
+        figures[f"code_{name}"] = value
+        print(f"# input {code} LSB: j = {segment}, t = {count}, code {value}", flush=True)
+
+    readings = [[] for _ in range(SLICES)]
+    for step in range(len(BRACKET_MV)):
+        when = (LAST_CODE + 2 * step + 2 - READ_BEFORE_EDGE) * 1e-6
+        for k, bit in enumerate(bits(comparators, when)):
+            readings[k].append(bit)
+    offsets = [measure.bracket_offset(BRACKET_MV, reading) for reading in readings]
+    figures["trimmed_offset_mv"] = max(offsets)
+    print("# bracket bounds (mV): " + " ".join(f"{value:g}" for value in offsets), flush=True)
+
+    trims = []
+    for k in range(SLICES):
+        trims.append(measure.word_at(time, [measure.column(waves, f"v(tr{k}_{bit})")
+                                            for bit in range(6, -1, -1)],
+                                     time[-1], threshold))
+    print("# trim codes: " + " ".join(str(code) for code in trims), flush=True)
+    figures["trim_sat"] = measure.bit_at(time, measure.column(waves, "v(trim_sat)"),
+                                         time[-1], threshold)
+
+    supplies = [(measure.column(waves, f"v({name})"), measure.column(waves, f"i({name})"))
+                for name in ("vdda", "vrefp", "vrefn")]
+    start = CAL_DONE_EDGE * 1e-6
+    stop = (CAL_DONE_EDGE + 4 * len(INPUTS_LSB)) * 1e-6
+    figures["power_uw"] = measure.delivered_power(time, supplies, start, stop) * 1e6
+    return figures
+
+
+def main():
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    folder = pathlib.Path(env("SIGNOFF_DIR"))
+    vdd = float(env("SIGNOFF_VDD"))
+    vrefp = float(os.environ.get("SIGNOFF_VREFP", "1.5"))
+    vrefn = float(os.environ.get("SIGNOFF_VREFN", "0.7"))
+    if not COSIM_LIB.is_file():
+        sys.exit(f"convert: {COSIM_LIB} is missing; run 'make cosim' first")
+
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "convert.sp").write_text(deck(header, netlist, vdd, vrefp, vrefn))
+    result = subprocess.run(["ngspice", "-b", "convert.sp", "-o", "ngspice.log"], cwd=folder)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# ngspice CPU time {cpu.ru_utime + cpu.ru_stime:.0f} s", flush=True)
+    if result.returncode != 0 or not (folder / "waves.txt").is_file():
+        sys.exit(f"convert: ngspice failed (exit {result.returncode}); see {folder / 'ngspice.log'}")
+
+    try:
+        waves = measure.read_wrdata(folder / "waves.txt")
+        if measure.column(waves, "time")[-1] < STOP * 1e-6 * 0.999:
+            raise MeasureError("the transient stopped early")
+        figures = read_points(waves, vdd)
+    except (MeasureError, OSError) as error:
+        sys.exit(f"convert: {error}")
+    for name, value in figures.items():
+        if name == "cal_cycles":
+            continue
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()
