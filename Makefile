@@ -1,0 +1,33 @@
+NGSPICE ?= ngspice
+PYTHON ?= python3
+
+COSIM_DIR := build/cosim
+COSIM_LIB := $(COSIM_DIR)/sirocco_cosim.so
+COSIM_SOURCES := rtl/sirocco_cosim.sv rtl/sirocco_ctrl.sv
+
+.PHONY: cosim clean
+
+# CO-SIMULATION LIBRARY
+
+# Benches load the controller from build/cosim/sirocco_cosim.so, so
+# @COSIM_LIB@ in benches/controller.inc becomes that file's absolute path.
+cosim: $(COSIM_LIB)
+	$(PYTHON) tools/check_cosim_ports.py $(COSIM_DIR)/sirocco_cosim_obj_dir benches/controller.inc
+
+# vlnggen names its output after the first argument ending in .v, so the
+# wrapper is passed through a link of that name. Benches hold RST_N low from
+# time zero, which is no edge to Verilator, so --x-initial-edge is needed for
+# the asynchronous reset to act before the first clock edge.
+$(COSIM_LIB): $(COSIM_SOURCES)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	ln -s ../../rtl/sirocco_cosim.sv $(COSIM_DIR)/sirocco_cosim.v
+	cd $(COSIM_DIR) && $(NGSPICE) vlnggen -- --x-initial-edge --top-module sirocco_cosim \
+	  sirocco_cosim.v ../../rtl/sirocco_ctrl.sv > vlnggen.log 2>&1 \
+	  || { cat vlnggen.log; exit 1; }
+	@test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen did not produce $@"; exit 1; }
+
+# HOUSEKEEPING
+
+clean:
+	rm -rf $(COSIM_DIR)
