@@ -5,7 +5,17 @@ COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/sirocco_cosim.so
 COSIM_SOURCES := rtl/sirocco_cosim.sv rtl/sirocco_ctrl.sv
 
-.PHONY: cosim clean
+.PHONY: all netlists cosim test convert check signoff clean
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+all: cosim
+
+# GENERATED NETLISTS
+
+netlists:
+	$(PYTHON) tools/gen_netlists.py
+	$(PYTHON) tools/gen_controller_inc.py
 
 # CO-SIMULATION LIBRARY
 
@@ -26,6 +36,20 @@ $(COSIM_LIB): $(COSIM_SOURCES)
 	  sirocco_cosim.v ../../rtl/sirocco_ctrl.sv > vlnggen.log 2>&1 \
 	  || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen did not produce $@"; exit 1; }
+
+# TESTS AND SIGN-OFF
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# The whole converter at the typical corner, the main job while designing.
+convert: cosim
+	signoff sim signoff/sirocco.toml convert --corner tt
+
+signoff: cosim
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+check: cosim test signoff
 
 # HOUSEKEEPING
 

@@ -119,13 +119,15 @@ XCORE {core_pins} core
 * CONTROLLER
 {controller}
 
-.options reltol=1e-4 method=gear
+* The maximum step keeps the run near 5 CPU minutes at tt; the strobes and edges set
+* their own steps.
+.options reltol=1e-4 method=gear klu
 .save {saves}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 2n {STOP:.3f}u 0 5n
+tran 2n {STOP:.3f}u 0 20n
 wrdata waves.txt {saves}
 quit
 .endc
