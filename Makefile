@@ -9,6 +9,9 @@ COSIM_SOURCES := rtl/sirocco_cosim.sv rtl/sirocco_ctrl.sv
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# Each whole-converter run holds about 2.5 GB while ngspice expands its netlist.
+SIGNOFF_JOBS ?= 6
+
 all: cosim
 
 # GENERATED NETLISTS
@@ -44,10 +47,10 @@ test:
 
 # The whole converter at the typical corner, the main job while designing.
 convert: cosim
-	signoff sim signoff/sirocco.toml convert --corner tt
+	signoff sim signoff/sirocco.toml convert --corner tt --samples 0
 
 signoff: cosim
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config -j $(SIGNOFF_JOBS) || exit 1; done
 
 check: cosim test signoff
 
