@@ -25,6 +25,7 @@ RELEASE = 2.8                   # RST_N low across three rising edges
 CAL_EDGES = 18                  # the schedule below assumes this calibration length
 INPUTS_LSB = [3.5, 47.5, 128.5, 159.5, 224.5, 252.5]
 BRACKET_MV = [-2.0, -1.2, -0.8, -0.4, 0.4, 0.8, 1.2, 2.0]
+SETTLE_STEPS = 2                # readout steps read by nobody, while tap 128 settles
 READ_BEFORE_EDGE = 0.05
 INPUT_RAMP = 0.02
 
@@ -34,7 +35,7 @@ FIRST_SAMPLE = CAL_DONE_EDGE + PERIOD
 LAST_CODE = FIRST_SAMPLE + 4 * len(INPUTS_LSB) - PERIOD
 TEST_RISE = LAST_CODE - 1.5
 BRACKET_MODE = FIRST_SAMPLE + 4 * (len(INPUTS_LSB) - 1) + 0.5
-STOP = LAST_CODE + 2 * len(BRACKET_MV) + 0.2
+STOP = LAST_CODE + 2 * (SETTLE_STEPS + len(BRACKET_MV)) + 0.2
 
 
 def env(name):
@@ -62,7 +63,7 @@ def input_points(vrefn, lsb):
 def bracket_points():
     points = [(0.0, f"{BRACKET_MV[0] * 1e-3:.6f}")]
     for step in range(1, len(BRACKET_MV)):
-        change = LAST_CODE + 2 * step + 0.1
+        change = LAST_CODE + 2 * (SETTLE_STEPS + step) + 0.1
         points.append((change, f"{BRACKET_MV[step - 1] * 1e-3:.6f}"))
         points.append((change + INPUT_RAMP, f"{BRACKET_MV[step] * 1e-3:.6f}"))
     return points
@@ -106,7 +107,9 @@ CTEST TEST 0 5f
 CRST RST_N 0 5f
 
 * INPUT THROUGH THE 10 KOHM SOURCE
-* The offset readout steps VIN about the tap 128 voltage of this same run.
+* The offset readout steps VIN about the tap 128 voltage of this same run. Its first two steps
+* are not read, because tap 128 is still recovering from the charge of every reference node
+* that has just moved onto it.
 VCONV VCONV 0 PWL({pwl(input_points(vrefn, lsb))})
 VDELTA DELTA 0 PWL({pwl(bracket_points())})
 VMODE MODE 0 PWL({pwl([(0, 0), (BRACKET_MODE, 0), (BRACKET_MODE + INPUT_RAMP, 1)])})
@@ -135,30 +138,40 @@ quit
 """
 
 
-def read_points(waves, vdd):
-    time = measure.column(waves, "time")
-    threshold = vdd / 2
-    figures = {}
-
+def calibration(waves, time, threshold):
     clock = measure.column(waves, "v(clk)")
     release = measure.first_rise(time, measure.column(waves, "v(rst_n)"), threshold)
     done = measure.first_rise(time, measure.column(waves, "v(cal_done)"), threshold)
-    figures["cal_cycles"] = measure.cycles_between(time, clock, release, done, threshold)
-    print(f"cal_cycles = {figures['cal_cycles']}", flush=True)
-    if figures["cal_cycles"] != CAL_EDGES:
-        raise MeasureError(f"the input schedule assumes {CAL_EDGES} calibration cycles")
+    cycles = measure.cycles_between(time, clock, release, done, threshold)
+    trims = [measure.word_at(time, [measure.column(waves, f"v(tr{k}_{bit})")
+                                    for bit in range(6, -1, -1)], time[-1], threshold)
+             for k in range(SLICES)]
+    print("# trim codes: " + " ".join(str(code) for code in trims), flush=True)
+    saturated = measure.bit_at(time, measure.column(waves, "v(trim_sat)"), time[-1], threshold)
+    return {"cal_cycles": cycles, "trim_sat": saturated}
 
-    def bits(names, when):
-        return [measure.bit_at(time, measure.column(waves, name), when, threshold)
-                for name in names]
 
+def power(waves, time, threshold):
+    supplies = [(measure.column(waves, f"v({name})"), measure.column(waves, f"i({name})"))
+                for name in ("vdda", "vrefp", "vrefn")]
+    start = CAL_DONE_EDGE * 1e-6
+    stop = (CAL_DONE_EDGE + 4 * len(INPUTS_LSB)) * 1e-6
+    return {"power_uw": measure.delivered_power(time, supplies, start, stop) * 1e6}
+
+
+def bits(waves, time, names, when, threshold):
+    return [measure.bit_at(time, measure.column(waves, name), when, threshold) for name in names]
+
+
+def conversions(waves, time, threshold):
     comparators = [f"v(cmp{k})" for k in range(SLICES)]
     douts = [f"v(dout{bit})" for bit in range(7, -1, -1)]
     codes, segments, counts = [], [], []
     for index in range(len(INPUTS_LSB)):
         sample = FIRST_SAMPLE + 4 * index
-        coarse = bits(comparators[4:19], (sample + 1 - READ_BEFORE_EDGE) * 1e-6)
-        fine = bits(comparators, (sample + 3 - READ_BEFORE_EDGE) * 1e-6)
+        coarse = bits(waves, time, comparators[4:19], (sample + 1 - READ_BEFORE_EDGE) * 1e-6,
+                      threshold)
+        fine = bits(waves, time, comparators, (sample + 3 - READ_BEFORE_EDGE) * 1e-6, threshold)
         after = (sample + 3.5) * 1e-6
         if measure.bit_at(time, measure.column(waves, "v(valid)"), after, threshold) != 1:
             raise MeasureError(f"VALID is low after conversion {index}")
@@ -167,37 +180,43 @@ def read_points(waves, vdd):
         segments.append(sum(coarse))
         counts.append(sum(fine))
     ideal = [measure.ideal_code(0.7 + code * measure.LSB_V) for code in INPUTS_LSB]
-    figures["code_error_lsb"] = measure.worst_code_error(codes, ideal)
-    figures["overlap_margin_lsb"] = measure.overlap_margin(segments, counts)
+    figures = {"code_error_lsb": measure.worst_code_error(codes, ideal),
+               "overlap_margin_lsb": measure.overlap_margin(segments, counts)}
     for code, value, segment, count in zip(INPUTS_LSB, codes, segments, counts):
-        name = f"{code:g}".replace(".", "p")
-        figures[f"code_{name}"] = value
+        figures["code_" + f"{code:g}".replace(".", "p")] = value
         print(f"# input {code} LSB: j = {segment}, t = {count}, code {value}", flush=True)
+    return figures
 
+
+def readout(waves, time, threshold):
+    comparators = [f"v(cmp{k})" for k in range(SLICES)]
     readings = [[] for _ in range(SLICES)]
     for step in range(len(BRACKET_MV)):
-        when = (LAST_CODE + 2 * step + 2 - READ_BEFORE_EDGE) * 1e-6
-        for k, bit in enumerate(bits(comparators, when)):
+        when = (LAST_CODE + 2 * (SETTLE_STEPS + step) + 2 - READ_BEFORE_EDGE) * 1e-6
+        for k, bit in enumerate(bits(waves, time, comparators, when, threshold)):
             readings[k].append(bit)
     offsets = [measure.bracket_offset(BRACKET_MV, reading) for reading in readings]
-    figures["trimmed_offset_mv"] = max(offsets)
     print("# bracket bounds (mV): " + " ".join(f"{value:g}" for value in offsets), flush=True)
+    return {"trimmed_offset_mv": max(offsets)}
 
-    trims = []
-    for k in range(SLICES):
-        trims.append(measure.word_at(time, [measure.column(waves, f"v(tr{k}_{bit})")
-                                            for bit in range(6, -1, -1)],
-                                     time[-1], threshold))
-    print("# trim codes: " + " ".join(str(code) for code in trims), flush=True)
-    figures["trim_sat"] = measure.bit_at(time, measure.column(waves, "v(trim_sat)"),
-                                         time[-1], threshold)
 
-    supplies = [(measure.column(waves, f"v({name})"), measure.column(waves, f"i({name})"))
-                for name in ("vdda", "vrefp", "vrefn")]
-    start = CAL_DONE_EDGE * 1e-6
-    stop = (CAL_DONE_EDGE + 4 * len(INPUTS_LSB)) * 1e-6
-    figures["power_uw"] = measure.delivered_power(time, supplies, start, stop) * 1e6
-    return figures
+def read_points(waves, vdd):
+    """Every figure that the waveforms give, and the reasons for those that they don't.
+
+    The conversions are read on the schedule above, which assumes an 18-cycle calibration.
+    """
+    time = measure.column(waves, "time")
+    threshold = vdd / 2
+    figures, missing = {}, []
+    for part in (calibration, power, conversions, readout):
+        if part in (conversions, readout) and figures.get("cal_cycles") != CAL_EDGES:
+            missing.append(f"{part.__name__}: the schedule assumes {CAL_EDGES} calibration cycles")
+            continue
+        try:
+            figures.update(part(waves, time, threshold))
+        except MeasureError as error:
+            missing.append(f"{part.__name__}: {error}")
+    return figures, missing
 
 
 def main():
@@ -222,13 +241,15 @@ def main():
         waves = measure.read_wrdata(folder / "waves.txt")
         if measure.column(waves, "time")[-1] < STOP * 1e-6 * 0.999:
             raise MeasureError("the transient stopped early")
-        figures = read_points(waves, vdd)
     except (MeasureError, OSError) as error:
         sys.exit(f"convert: {error}")
+
+    # A figure that can't be measured is left unprinted, so its row fails as not measured.
+    figures, missing = read_points(waves, vdd)
     for name, value in figures.items():
-        if name == "cal_cycles":
-            continue
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    for reason in missing:
+        print(f"convert: not measured, {reason}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -7,6 +7,8 @@ import subprocess
 import sys
 
 SLICES = 23
+SLICE_WRAPPER = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                             "analog", "slice.spice")
 LEVEL_MID = 1.1
 LEVEL_LOW = 0.7
 LEVEL_HIGH = 1.5
@@ -80,6 +82,7 @@ def slice_deck(index, header, netlist, corner):
     lines = [f"* slice_blocks {corner} slice {index}",
              f".include {header}",
              f".include {netlist}",
+             f".include {SLICE_WRAPPER}",
              "",
              "* SUPPLIES AND BIAS",
              "VDD VDDA 0 {vdd}",

@@ -115,8 +115,11 @@ names the run or test that covers it now, or says that it comes later.
        with 0.4 V between the drains moves HOLD by 3.2 mV.
      - Neutralise the input pair, measure the HOLD kick against the number of ones at
        every corner, and carry it in the model.
-     - See the slice notes in the README. The kick against ones at every corner comes with
-       the model.
+     - Still open. A block run of one slice at tt gave 0.17 to 0.19 fC of
+       decision-dependent charge a slice (about 1.4 mV on HOLD for 16 slices). Matched
+       neutralisers (w=4, l=0.15) brought it under 0.006 fC but cost about 10% in decision
+       time, energy and trim step, so they wait for the model's DNL run. Listed in
+       signoff/pending.
    * - K2
      - moderate
      - End inputs at 1.5 and 254.5 LSB cannot show an error towards the nearer end, because

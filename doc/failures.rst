@@ -39,6 +39,84 @@ Slow strobe edge
    CLKS rose in 1.9 ns at tt with a 1.5/3 um output stage into 0.45 pF. The stage is now
    2/4.5 um.
 
+Comparator slice
+----------------
+
+Tail gate switched from VB
+   Switching the tail devices' gates between VSSA and VB drew their gate charge from the
+   shared VB at every strobe. With 23 slices VB fell 58 mV and decisions took 88 ns. The
+   tail gates now sit on VB all the time and a series switch on a delayed strobe closes
+   the tail.
+
+Reference node driven during the decision
+   With REF held by the tap while HOLD floats, REF recovered from the kick through the
+   ladder and HOLD did not, which gave an offset near -10 mV that moved with input level
+   and tap impedance. REF is now isolated from the tap during the strobe, with an injection
+   dummy on HOLD, leaving a 0.4 mV bowl over the range at tt.
+
+NAND latch on the comparator outputs
+   The NAND inputs loaded the outputs differently in each latch state and gave 1.1 mV of
+   hysteresis. Inverters now isolate the outputs from a NOR latch (0.02 mV).
+
+One-sided trim array
+   A switched array on the reference side against a fixed array on the HOLD side could not
+   reach -20 mV at ss_cold within the energy budget, and a switched MSB left a gap of 2.4 to
+   5.3 mV that changed with corner. The trim now moves identical units from one side to
+   the other.
+
+Trim unit length
+   A unit 0.15 um long gave too small a step for the range at ss_cold, and 0.25 um too large
+   a step at ff_hot. The unit is 0.42/0.2 um.
+
+Multi-finger tail device
+   A single tail device with nf=6 failed the BSIM4 parameter check (negative Dsub and
+   Pclm). The tail is six separate 1 um devices.
+
+Slow regeneration at 1.5 V on ss_cold
+   With regular nfets in the cross-coupled pair, decisions at 1.5 V input on ss_cold took 110
+   to 135 ns and the offsets moved by up to 17 mV. The regeneration nfets are lvt and the
+   tail has six fingers (about 60 ns).
+
+Crowbar in the output inverters
+   The slow, current-limited output edge let the output inverters waste 39 fC a decision.
+   Long-channel inverters brought the energy at 1.1 V from 0.46 to about 0.41 pJ.
+
+Floating source node of the pair
+   In the whole converter HOLD moved 6 to 11 mV between the sample and the fine strobe at
+   ff_hot, against a leakage droop of 0.03 mV. The pair's common source floated during reset
+   and recovered slowly after each strobe, so its voltage at the fine strobe differed from
+   that at the sample, and 23 pairs coupled the difference into HOLD through their
+   gate-source capacitance. A pfet now pulls the common source to VDDA during reset, and the
+   droop deck gives 0.06 mV.
+
+Strobe glitch at the rising clock edge
+   EN changes about 1.4 ns after the rising clock edge and the clock edge takes 2 ns, so the
+   strobe could fire briefly at the edge while TRACK was opening, and the glitch kicked HOLD
+   during the sample (a -9.7 mV pedestal at ff_hot). EN now passes a slow inverter chain in
+   the drivers before the strobe gate.
+
+Whole converter
+---------------
+
+Fine-tap settling (open)
+   The whole converter at tt gave codes 4, 45, 129, 158, 223 and 251 for ideal codes 3, 47,
+   128, 159, 224 and 252, a worst error of 2 LSB, first with the floating source node above
+   and again after its fix (the second attempt was run at ss_cold and tt). The coarse
+   segment for 47.5 LSB came out one high and the overlap margin fell to 1 LSB. When the
+   window changes, every reference node (91 fF) moves to a new tap, the eight fine-only
+   slices from tap 128 by up to 0.4 V, and the charge they bring disturbs the 256 kOhm string.
+   In the readout mode tap 128 was still 16 mV off 0.95 us after all 23 references moved onto
+   it at ss_cold, and 0.2 mV off after 2.95 us, so 1.5 us is not enough for the fine taps.
+   The row stays pending. The candidate fixes are a lower-impedance string (for example
+   256 units of 250 ohm, about 10 uW), smaller reference capacitors with the kick balance
+   kept by the HOLD-side dummy, or parking each slice's reference near its fine window.
+
+First readout step after the window change
+   The offset readout read every comparator as 1 at -2 mV and 0 at -1.2 mV, because its first
+   step sampled VIN while tap 128 was still recovering from the references that had just
+   moved onto it. The convert bench now runs two readout steps that it does not read before
+   the bracket.
+
 Controller and co-simulation
 ----------------------------
 
@@ -61,6 +139,17 @@ Icarus constructs
 
 Benches
 -------
+
+Time step of the slice bench
+   A 5 ns step at tt, or 2.5 ns at ff_hot, moved comparator thresholds by 1 to 1.5 mV and
+   gave wrong trim codes, and a 0.2 ns step with the default reltol was 0.8 mV off at ff_hot.
+   The slice bench uses a 1 ns step with reltol=1e-4, checked against a 0.25 ns reference.
+
+Twenty-three slices in one circuit
+   One circuit holding all 23 slices took 150 s to expand and about 17 s a strobe. The slice
+   bench sources 23 single-slice circuits in one ngspice run instead, each with its own copy
+   of the header and its own mismatch seed, because a second seed option after the header
+   does not reseed.
 
 Cells missing from a command bench
    A command bench without a cell list gets an empty netlist from the sign-off tool, and

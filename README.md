@@ -1,0 +1,98 @@
+# sirocco-subrange
+
+sirocco-subrange is an 8-bit, 250 kS/s two-step subranging ADC on SKY130 for the always-on
+housekeeping channel of an automotive body-control microcontroller. It converts a single-ended
+input from 0.7 V to 1.5 V (1 LSB = 3.125 mV) through a 10 kOhm source, from a 1.62 V to 1.98 V
+supply and -40 C to 125 C, in four cycles of a 1 MHz clock. The analog core is clocked and
+dynamic, and it trims the offset of every comparator at power-up.
+
+```
+ VIN --10k-- [sampler + Chold] --HOLD--------------------+
+                 ^ TRACK, CAL   (CAL ties HOLD to tap 128)|
+                 |                                        v
+ VREFP -- [ladder: 256 x res_high_po] -- taps 1..255 --> [bank: 23 slices] --CMP[22:0]--+
+ VREFN --                                                  ^ SEL, EN, TRIM, CLK          |
+                                 [drivers, tail bias] <----+                             v
+ CLK, RST_N, TEST ---------------------------------> [controller, sky130_fd_sc_hd] --> DOUT[7:0], VALID, CAL_DONE
+```
+
+## Design
+
+One bank of 23 StrongARM comparators makes every decision. In the coarse step, comparators
+4 to 18 sit on taps 16, 32, .., 240 and the count of their ones gives the segment j. The
+other eight compare against tap 128 in the same strobe and are ignored, so that every strobe
+loads HOLD alike. In the fine step comparator k moves to tap s + k with
+s = clamp(16 j - 3, 1, 233), and the count of ones t gives the code s - 1 + t. The fine
+window reaches 4 LSB beyond its segment at each side, so a coarse decision that is wrong by up
+to 4 LSB, for example one taken before the taps and HOLD have recovered from kickback, is still
+corrected.
+
+| Block | File | Contents |
+|---|---|---|
+| sampler | analog/sampler.spice | bootstrapped nfet sampling switch, an identical calibration switch from tap 128, 2 pF of cap_mim_m3_1 |
+| ladder | analog/ladder.spice | 256 res_high_po units of 1 kOhm, 1.41 um wide, and an end dummy at each end (generated) |
+| slice_core | analog/slice_core.spice | StrongARM with an nfet_01v8_lvt pair, a mirrored tail current, a 7-bit MOS-capacitor trim, 18 tap switches, an isolated reference node and an SR latch |
+| slice | analog/slice.spice | slice_core with estimated wire loads |
+| drivers | analog/drivers.spice | select-line buffers of both polarities, strobe gating, the tail bias VB |
+| bank, core | analog/bank.spice, analog/core.spice | the levels above, with top-level wire loads (generated) |
+| controller | rtl/sirocco_ctrl.sv | sequencer, correction and start-up calibration |
+| cosim wrapper | rtl/sirocco_cosim.sv | the controller packed into 32-bit words for ngspice d_cosim |
+
+The netlists under analog/ that are marked as generated come from tools/gen_netlists.py, and
+benches/controller.inc comes from tools/gen_controller_inc.py.
+
+### Controller ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| CLK | in | 1 | 1 MHz clock, outputs change on rising edges only |
+| RST_N | in | 1 | asynchronous reset, released through two flops |
+| TEST | in | 1 | offset readout after calibration |
+| CMP | in | 23 | comparator decisions |
+| TRACK, CAL | out | 1 each | sampling and calibration switches |
+| SELC, SELK, SEL | out | 1, 1, 16 | coarse taps, tap 128, fine window (one-hot) |
+| EN | out | 1 | strobe enable |
+| TRIM | out | 161 | seven bits a comparator, larger code raises the threshold |
+| TRIM_SAT | out | 1 | a trim code ended at 0 or 127 |
+| DOUT, VALID | out | 8, 1 | code, and its one-cycle strobe |
+| CAL_DONE | out | 1 | calibration finished |
+
+Reset holds CAL high, TRACK low and every reference on tap 128. Calibration starts at reset
+release and takes 18 cycles: two for the synchroniser, one to start, and seven two-cycle steps of
+a successive-approximation search run on all 23 trim codes at once, each strobing with HOLD
+floating at the sampled tap 128. With TEST high after calibration, the controller repeats the
+two-cycle step with TRACK in place of CAL, so that a testbench can step VIN about tap 128 and
+read every comparator's trimmed offset.
+
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet) and names the run that made
+it. The specification's limits are in signoff/sirocco.limits.toml. Rows that are not met or not
+built are listed in signoff/pending.
+
+RESULTS_TABLE
+
+## Tools
+
+The project needs the sign-off command `signoff`, installed on the machine, which runs every
+bench at the corners and mismatch samples of the specification and judges each figure. Only a
+run that ends in SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim, Verilator,
+Python 3 with numpy and pytest, GNU make and a C++ compiler.
+
+## Running
+
+On a fresh machine, from the repository root:
+
+```
+bash .ci/run          # installs what is missing, then runs the test command below
+make check            # test command: co-simulation library, unit tests, signoff run on each configuration
+make convert          # the main job: the whole converter at the typical corner
+```
+
+`make convert` runs `signoff sim signoff/sirocco.toml convert --corner tt --samples 0`. Runs
+land in build/signoff/.
+
+## Documents
+
+- doc/design_review.rst: the review findings and what covers each.
+- doc/failures.rst: design failures met so far, with cause and fix.
