@@ -55,7 +55,8 @@ names the run or test that covers it now, or says that it comes later.
      - At ss_cold the reference nodes that move to a new window still carry 0.8 to 1.5 mV
        of error 0.5 us later.
      - The fine strobe is at fall 2, 1.5 us after the window changes, so droop spans 2.5 us.
-     - convert at ss_cold.
+     - convert at tt and at ss_cold, which show that 1.5 us is still not enough with 91 fF
+       on every reference node (2 LSB errors). Open, and listed in signoff/pending.
    * - R6
      - moderate
      - The first threshold budget summed to 1.6 LSB, left no DNL margin and left static
@@ -74,7 +75,9 @@ names the run or test that covers it now, or says that it comes later.
      - A convert run at fixed 1 ns steps takes about 35 CPU minutes, and CI 37 to 54.
      - The convert deck sets its maximum step and reltol, faults go on short benches and CI
        aims at 40 minutes.
-     - The CPU time of each convert run is printed in its log (see the README).
+     - The CPU time of each convert run is printed in its log. One run at ss_cold took
+       26.6 CPU minutes, over the 10-minute budget, about 3 of them in ngspice's subcircuit
+       expansion (see the README).
    * - R9
      - moderate
      - ngspice gives a delivering source a negative current, so a plain v*i sum reads about
