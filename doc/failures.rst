@@ -107,7 +107,8 @@ Fine-tap settling (open)
    slices from tap 128 by up to 0.4 V, and the charge they bring disturbs the 256 kOhm string.
    In the readout mode tap 128 was still 16 mV off 0.95 us after all 23 references moved onto
    it at ss_cold, and 0.2 mV off after 2.95 us, so 1.5 us is not enough for the fine taps.
-   The row stays pending. The candidate fixes are a lower-impedance string (for example
+   After the fix the signoff run at tt gave codes 4, 48, 129, 158, 223 and 251 (1 LSB, met),
+   but ss_cold still reads 47.5 LSB as 45. The convert row stays pending. The candidate fixes are a lower-impedance string (for example
    256 units of 250 ohm, about 10 uW), smaller reference capacitors with the kick balance
    kept by the HOLD-side dummy, or parking each slice's reference near its fine window.
 

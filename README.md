@@ -72,21 +72,22 @@ built are listed in signoff/pending.
 
 | Figure | Limit | Result | Source and run |
 |---|---|---|---|
-| Worst code error, six DC inputs, tt | 1 LSB | 2 LSB, not met | schematic, benches/convert.py at tt before the source-node fix (codes 1, 46, 129, 158, 223, 251) |
+| Worst code error, six DC inputs, tt | 1 LSB | 1 LSB, met (codes 4, 48, 129, 158, 223, 251) | schematic, convert at tt in a signoff run on a clean clone |
 | Worst code error, six DC inputs, ss_cold | 1 LSB | 2 LSB, not met | schematic, benches/convert.py at ss_cold, no mismatch (codes 4, 45, 129, 158, 223, 251) |
 | Calibration cycles from reset release | 24 | 18 | schematic, benches/convert.py at tt and at ss_cold |
-| Trimmed offset at tap 128, every comparator | 1.2 mV | within 0.4 mV | schematic, benches/convert.py at ss_cold, no mismatch, bracket read after tap 128 settled |
+| Trimmed offset at tap 128, every comparator | 1.2 mV | within 0.4 mV at tt and at ss_cold | schematic, convert at tt in the same signoff run; at ss_cold read from the waveforms of a benches/convert.py run, skipping the first readout step |
 | TRIM_SAT | | 0 | schematic, benches/convert.py at tt and at ss_cold |
-| Analog supply plus reference power | 25 uW (stretch 12 uW) | 8.6 uW at tt (before the source-node fix), 7.1 uW at ss_cold | schematic, benches/convert.py, six conversions |
+| Analog supply plus reference power | 25 uW (stretch 12 uW) | 8.8 uW at tt, 7.1 uW at ss_cold | schematic, convert at tt in the same signoff run, and benches/convert.py at ss_cold, six conversions |
 | Hold droop, ff_hot, 0.7 V and 1.5 V | 0.8 mV | 0.056 and 0.028 mV | schematic, benches/droop.sp through signoff sim at ff_hot |
 | Raw comparator offset, worst of 23 | reported | 8.4 mV (tt), 8.9 mV (ss_cold), 8.7 mV (ff_hot) | schematic, benches/slice_blocks.py, mismatch seed 1 |
 | Trimmed offset at 0.7 / 1.1 / 1.5 V, worst of 23 | reported | 0.63 / 0.48 / 0.58 mV (tt), 1.78 / 0.63 / 1.08 mV (ff_hot) | schematic, benches/slice_blocks.py, mismatch seed 1 |
 | Trim step at 0.7 / 1.1 / 1.5 V | 0.7 mV, within 10% over the range | 0.51 / 0.50 / 0.50 mV (tt), 0.40 / 0.40 / 0.40 mV (ss_cold), 0.65 / 0.64 / 0.64 mV (ff_hot) | schematic, benches/slice_blocks.py, mismatch seed 1 |
 | Trim range at 1.1 V, smaller half | 20 mV | 30.0 mV (tt), 23.6 mV (ss_cold), 39.2 mV (ff_hot) | schematic, benches/slice_blocks.py, mismatch seed 1 |
-| CPU time of one convert run at ss_cold | 10 minutes | 26.6 minutes, over budget | benches/convert.py at ss_cold, one thread |
+| CPU time of one convert run | 10 minutes at ss_cold | 26.6 minutes at ss_cold alone, 42 minutes at tt with six runs at once, over budget | benches/convert.py, one thread a run |
 
-The code errors come from fine taps that have not settled when the fine strobe fires, and
-the row stays pending (see the design failures). The slice block figures were taken with the
+The 2 LSB errors at ss_cold come from fine taps that have not settled when the fine strobe
+fires, and the convert row stays pending (see the design failures). The mismatch samples of
+the convert bench have not been shown to draw device mismatch (signoff/pending). The slice block figures were taken with the
 slice before its source node was tied to VDDA during reset. The DNL, INL, SNDR, missing-code and
 model-agreement rows wait for the real-number model, and the logic and flow rows for the
 logic bench and the flow script.
