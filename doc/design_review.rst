@@ -55,8 +55,9 @@ names the run or test that covers it now, or says that it comes later.
      - At ss_cold the reference nodes that move to a new window still carry 0.8 to 1.5 mV
        of error 0.5 us later.
      - The fine strobe is at fall 2, 1.5 us after the window changes, so droop spans 2.5 us.
-     - convert at tt and at ss_cold, which show that 1.5 us is still not enough with 91 fF
-       on every reference node (2 LSB errors). Open, and listed in signoff/pending.
+     - convert at tt and at ss_cold. The ss_cold run still reads one input 2 LSB off, but a
+       run at tt with a four times stiffer string gave the same codes, so the cause is not
+       yet known. Open, and listed in signoff/pending.
    * - R6
      - moderate
      - The first threshold budget summed to 1.6 LSB, left no DNL margin and left static

@@ -98,19 +98,15 @@ Strobe glitch at the rising clock edge
 Whole converter
 ---------------
 
-Fine-tap settling (open)
-   The whole converter at tt gave codes 4, 45, 129, 158, 223 and 251 for ideal codes 3, 47,
-   128, 159, 224 and 252, a worst error of 2 LSB, first with the floating source node above
-   and again after its fix (the second attempt was run at ss_cold and tt). The coarse
-   segment for 47.5 LSB came out one high and the overlap margin fell to 1 LSB. When the
-   window changes, every reference node (91 fF) moves to a new tap, the eight fine-only
-   slices from tap 128 by up to 0.4 V, and the charge they bring disturbs the 256 kOhm string.
-   In the readout mode tap 128 was still 16 mV off 0.95 us after all 23 references moved onto
-   it at ss_cold, and 0.2 mV off after 2.95 us, so 1.5 us is not enough for the fine taps.
-   After the fix the signoff run at tt gave codes 4, 48, 129, 158, 223 and 251 (1 LSB, met),
-   but ss_cold still reads 47.5 LSB as 45. The convert row stays pending. The candidate fixes are a lower-impedance string (for example
-   256 units of 250 ohm, about 10 uW), smaller reference capacitors with the kick balance
-   kept by the HOLD-side dummy, or parking each slice's reference near its fine window.
+Code errors of 1 to 2 LSB (open)
+   The whole converter gave codes 1, 46, 129, 158, 223 and 251 at tt for ideal codes 3, 47,
+   128, 159, 224 and 252, before the source-node fix above. After it, ss_cold gave 4, 45,
+   129, 158, 223 and 251 (2 LSB, the segment for 47.5 LSB one high and the overlap margin
+   1 LSB), and the signoff run at tt gave 4, 48, 129, 158, 223 and 251 (1 LSB, met). We
+   suspected the ladder taps, which the reference nodes (91 fF each) disturb when the window
+   changes, but a third attempt with a 250 ohm string (about 16 uW in all) gave exactly the
+   same codes at tt, so settling of the string is not the cause there. The cause is open, and
+   the convert row stays pending.
 
 First readout step after the window change
    The offset readout read every comparator as 1 at -2 mV and 0 at -1.2 mV, because its first

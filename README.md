@@ -85,9 +85,8 @@ built are listed in signoff/pending.
 | Trim range at 1.1 V, smaller half | 20 mV | 30.0 mV (tt), 23.6 mV (ss_cold), 39.2 mV (ff_hot) | schematic, benches/slice_blocks.py, mismatch seed 1 |
 | CPU time of one convert run | 10 minutes at ss_cold | 26.6 minutes at ss_cold alone, 42 minutes at tt with six runs at once, over budget | benches/convert.py, one thread a run |
 
-The 2 LSB errors at ss_cold come from fine taps that have not settled when the fine strobe
-fires, and the convert row stays pending (see the design failures). The mismatch samples of
-the convert bench have not been shown to draw device mismatch (signoff/pending). The slice block figures were taken with the
+The 2 LSB error at ss_cold is not yet explained, and the convert row stays pending (see the
+design failures). The slice block figures were taken with the
 slice before its source node was tied to VDDA during reset. The DNL, INL, SNDR, missing-code and
 model-agreement rows wait for the real-number model, and the logic and flow rows for the
 logic bench and the flow script.
