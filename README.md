@@ -79,15 +79,15 @@ built are listed in signoff/pending.
 | TRIM_SAT | | 0 | schematic, benches/convert.py at tt and at ss_cold |
 | Analog supply plus reference power | 25 uW (stretch 12 uW) | 8.8 uW at tt, 7.1 uW at ss_cold | schematic, convert at tt in the same signoff run, and benches/convert.py at ss_cold, six conversions |
 | Hold droop, ff_hot, 0.7 V and 1.5 V | 0.8 mV | 0.056 and 0.028 mV | schematic, benches/droop.sp through signoff sim at ff_hot |
-| Raw comparator offset, worst of 23 | reported | 8.4 mV (tt), 8.9 mV (ss_cold), 8.7 mV (ff_hot) | schematic, benches/slice_blocks.py, mismatch seed 1 |
-| Trimmed offset at 0.7 / 1.1 / 1.5 V, worst of 23 | reported | 0.63 / 0.48 / 0.58 mV (tt), 1.78 / 0.63 / 1.08 mV (ff_hot) | schematic, benches/slice_blocks.py, mismatch seed 1 |
-| Trim step at 0.7 / 1.1 / 1.5 V | 0.7 mV, within 10% over the range | 0.51 / 0.50 / 0.50 mV (tt), 0.40 / 0.40 / 0.40 mV (ss_cold), 0.65 / 0.64 / 0.64 mV (ff_hot) | schematic, benches/slice_blocks.py, mismatch seed 1 |
-| Trim range at 1.1 V, smaller half | 20 mV | 30.0 mV (tt), 23.6 mV (ss_cold), 39.2 mV (ff_hot) | schematic, benches/slice_blocks.py, mismatch seed 1 |
+| Raw comparator offset, worst of 23 | reported | 7.2 to 10.0 mV over three samples (tt); 8.9 mV (ss_cold), 8.7 mV (ff_hot) | schematic, tt: signoff sim of the model bench; ss_cold, ff_hot: benches/slice_blocks.py, seed 1, before the source-node fix |
+| Trimmed offset at 0.7 / 1.1 / 1.5 V, worst of 23 | reported | at most 0.78 / 0.68 / 0.53 mV over three samples (tt); 1.78 / 0.63 / 1.08 mV (ff_hot) | as above |
+| Trim step at 0.7 / 1.1 / 1.5 V | 0.7 mV, within 10% over the range | 0.51 / 0.51 / 0.50 mV (tt), 0.40 / 0.40 / 0.40 mV (ss_cold), 0.65 / 0.64 / 0.64 mV (ff_hot) | as above |
+| Trim range at 1.1 V, smaller half | 20 mV | 30.4 mV (tt), 23.6 mV (ss_cold), 39.2 mV (ff_hot) | as above |
 | CPU time of one convert run | 10 minutes at ss_cold | 26.6 minutes at ss_cold alone, 42 minutes at tt with six runs at once, over budget | benches/convert.py, one thread a run |
 
 The 2 LSB error at ss_cold is not yet explained, and the convert row stays pending (see the
-design failures). The slice block figures were taken with the
-slice before its source node was tied to VDDA during reset. The DNL, INL, SNDR, missing-code and
+design failures). The ss_cold and ff_hot slice figures were taken
+with the slice before its source node was tied to VDDA during reset. The DNL, INL, SNDR, missing-code and
 model-agreement rows wait for the real-number model, and the logic and flow rows for the
 logic bench and the flow script.
 
