@@ -153,8 +153,8 @@ def bracket_offset(deltas_mv, readings):
 
     The comparator reads 1 above its threshold. The threshold lies above the highest step
     read as 0 and at or below the lowest step read as 1, and the bound is the larger
-    magnitude of those two steps. A threshold beyond the bracket gives the outer step,
-    which is then a lower bound on the offset.
+    magnitude of those two steps. A threshold beyond the outermost step has no bound, which
+    is an error rather than the outer step, because the offset then exceeds every step.
     """
     if len(deltas_mv) != len(readings) or len(deltas_mv) < 2:
         raise MeasureError("bracket steps and readings differ in number")
@@ -164,7 +164,7 @@ def bracket_offset(deltas_mv, readings):
     zeros = [delta for delta, reading in pairs if reading == 0]
     ones = [delta for delta, reading in pairs if reading == 1]
     if not ones:
-        return abs(pairs[-1][0])
+        raise MeasureError(f"threshold above the top step ({pairs[-1][0]:g} mV)")
     if not zeros:
-        return abs(pairs[0][0])
+        raise MeasureError(f"threshold at or below the bottom step ({pairs[0][0]:g} mV)")
     return max(abs(max(zeros)), abs(min(ones)))

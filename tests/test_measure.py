@@ -164,8 +164,8 @@ DELTAS = [-3.0, -2.0, -1.2, -0.4, 0.4, 1.2, 2.0, 3.0]
     ([0, 0, 0, 1, 1, 1, 1, 1], 1.2),
     ([0, 0, 0, 0, 0, 0, 1, 1], 2.0),
     ([0, 0, 1, 1, 1, 1, 1, 1], 2.0),
-    ([1, 1, 1, 1, 1, 1, 1, 1], 3.0),
-    ([0, 0, 0, 0, 0, 0, 0, 0], 3.0),
+    ([0, 1, 1, 1, 1, 1, 1, 1], 3.0),
+    ([0, 0, 0, 0, 0, 0, 0, 1], 3.0),
 ])
 def test_bracket_bound(readings, bound):
     assert measure.bracket_offset(DELTAS, readings) == pytest.approx(bound)
@@ -176,6 +176,12 @@ def test_bracket_takes_steps_in_any_order():
     deltas = [DELTAS[n] for n in order]
     readings = [[0, 0, 0, 0, 0, 1, 1, 1][n] for n in order]
     assert measure.bracket_offset(deltas, readings) == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("readings", [[1] * 8, [0] * 8])
+def test_bracket_refuses_threshold_beyond_steps(readings):
+    with pytest.raises(MeasureError):
+        measure.bracket_offset(DELTAS, readings)
 
 
 def test_bracket_refuses_bad_readings():
