@@ -9,8 +9,11 @@ COSIM_SOURCES := rtl/sirocco_cosim.sv rtl/sirocco_ctrl.sv
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# Each whole-converter run holds about 2.5 GB while ngspice expands its netlist.
-SIGNOFF_JOBS ?= 6
+# One run a core, but no more runs than fit in memory: each whole-converter run
+# holds about 2.5 GB while ngspice expands its netlist.
+CORES := $(shell nproc)
+MEMORY_JOBS := $(shell awk '/^MemAvailable:/ {print int($$2 / 2600000)}' /proc/meminfo)
+SIGNOFF_JOBS ?= $(shell j=$(CORES); m=$(MEMORY_JOBS); [ $$m -lt $$j ] && j=$$m; [ $$j -lt 1 ] && j=1; echo $$j)
 
 all: cosim
 
