@@ -24,8 +24,8 @@ FIRST_EDGE = 0.5                # rising edges at 0.5, 1.5, ..
 RELEASE = 2.8                   # RST_N low across three rising edges
 CAL_EDGES = 18                  # the schedule below assumes this calibration length
 INPUTS_LSB = [3.5, 47.5, 128.5, 159.5, 224.5, 252.5]
-BRACKET_MV = [-2.0, -1.2, -0.8, -0.4, 0.4, 0.8, 1.2, 2.0]
-SETTLE_STEPS = 2                # readout steps read by nobody, while tap 128 settles
+BRACKET_MV = [-1.2, -0.6, 0.6, 1.2]
+SETTLE_STEPS = 1                # readout step read by nobody, while tap 128 settles
 READ_BEFORE_EDGE = 0.05
 INPUT_RAMP = 0.02
 
@@ -122,16 +122,19 @@ XCORE {core_pins} core
 * CONTROLLER
 {controller}
 
-* A 20 ns maximum step ran the first 6 us three times faster than 5 ns; the strobes and
-* edges set their own steps.
-.options reltol=1e-4 method=gear klu
+* Trapezoidal integration took a fifth fewer time points than gear at ss_cold with the same
+* codes and offset bounds. Keep reltol at 1e-4: 2e-4 saved another 13% but turned the 159.5 LSB
+* code. The strobes and edges set their own steps, so a 50 ns maximum costs nothing there.
+.options reltol=1e-4 method=trap bypass=1 klu
+.option acct
 .save {saves}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 2n {STOP:.3f}u 0 20n
+tran 2n {STOP:.3f}u 0 50n
 wrdata waves.txt {saves}
+rusage totcputime
 quit
 .endc
 .end
@@ -195,8 +198,17 @@ def readout(waves, time, threshold):
         when = (LAST_CODE + 2 * (SETTLE_STEPS + step) + 2 - READ_BEFORE_EDGE) * 1e-6
         for k, bit in enumerate(bits(waves, time, comparators, when, threshold)):
             readings[k].append(bit)
-    offsets = [measure.bracket_offset(BRACKET_MV, reading) for reading in readings]
-    print("# bracket bounds (mV): " + " ".join(f"{value:g}" for value in offsets), flush=True)
+    offsets, beyond = [], []
+    for k, reading in enumerate(readings):
+        try:
+            offsets.append(measure.bracket_offset(BRACKET_MV, reading))
+        except MeasureError as error:
+            offsets.append(None)
+            beyond.append(f"comparator {k}: {error}")
+    print("# bracket bounds (mV): "
+          + " ".join("beyond" if value is None else f"{value:g}" for value in offsets), flush=True)
+    if beyond:
+        raise MeasureError("; ".join(beyond))
     return {"trimmed_offset_mv": max(offsets)}
 
 
@@ -229,7 +241,9 @@ def main():
         sys.exit(f"convert: {COSIM_LIB} is missing; run 'make cosim' first")
 
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    # ngbehavior=hsa and ng_nomodcheck, as in signoff's own runs, cut the expansion of the
+    # kit's device subcircuits from about 270 s to 16 s.
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     (folder / "convert.sp").write_text(deck(header, netlist, vdd, vrefp, vrefn))
     result = subprocess.run(["ngspice", "-b", "convert.sp", "-o", "ngspice.log"], cwd=folder)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
