@@ -7,8 +7,11 @@ import subprocess
 import sys
 
 SLICES = 23
-SLICE_WRAPPER = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
-                             "analog", "slice.spice")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SLICE_WRAPPER = os.path.join(ROOT, "analog", "slice.spice")
+# ngspice keeps the first definition of a subcircuit, so the signoff netlist's sampler
+# wins over this one once the bench's cells list it.
+SAMPLER = os.path.join(ROOT, "analog", "sampler.spice")
 LEVEL_MID = 1.1
 LEVEL_LOW = 0.7
 LEVEL_HIGH = 1.5
@@ -16,6 +19,7 @@ PARK = 1.1           # unused tap inputs
 TAP_RESISTANCE = "64k"  # Thevenin resistance of the ladder at mid-string
 TRIP = 0.8           # CMP threshold in V, below the lowest supply's half rail
 STROBE_READ = "120n"
+HOLD_READ = "4.5n"   # after the sampling switch opens, before the strobe
 TRAN = "tran 1n 125n 0 1n"
 
 # RESULT FIELDS, in the order the deck echoes them
@@ -83,6 +87,7 @@ def slice_deck(index, header, netlist, corner):
              f".include {header}",
              f".include {netlist}",
              f".include {SLICE_WRAPPER}",
+             f".include {SAMPLER}",
              "",
              "* SUPPLIES AND BIAS",
              "VDD VDDA 0 {vdd}",
@@ -93,13 +98,6 @@ def slice_deck(index, header, netlist, corner):
              "",
              "* STROBE",
              "VCLK CLKS 0 PULSE(0 {vdd} 5n 1n 1n 300n 1u)",
-             "",
-             "* HOLD floats on its 2 pF / 23 share once the bench switch opens",
-             f"VHOLD hold_source 0 dc {LEVEL_MID}",
-             "VTRACK track 0 PULSE(1 0 2n 0.5n 0.5n 1u 2u)",
-             "SHOLD hold_source HOLD track 0 hold_switch",
-             ".model hold_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15",
-             "XCHOLD HOLD 0 sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45",
              "",
              "* REFERENCE TAP",
              f"VREF tap_source 0 dc {LEVEL_MID}",
@@ -119,6 +117,19 @@ def slice_deck(index, header, netlist, corner):
               "+ CLKS trim6 trim5 trim4 trim3 trim2 trim1 trim0 CMP VB VDDA 0 slice",
               "CCMP CMP 0 5f",
               "",
+              "* SAMPLING SWITCH",
+              "* HOLD floats on its 2 pF / 23 share once the switch opens.",
+              f"VHOLD hold_source 0 dc {LEVEL_MID}",
+              "RHOLD hold_source hold_input 10k",
+              "VTRACK track_drive 0 PWL(0 {vdd} 2n {vdd} 2.3n 0)",
+              "RTRACK track_drive track_input 2k",
+              "XTRACKN track_middle track_input 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+              "XTRACKP track_middle track_input VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
+              "XTRACKBN track track_middle 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+              "XTRACKBP track track_middle VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
+              "XSAMPLE hold_input HOLD track VDDA 0 sampler_switch",
+              "XCHOLD HOLD 0 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ 60 fF, the switch adds 30 fF of its own",
+              "",
               "* The default tolerance and a 2.5 ns step move ff_hot thresholds by up to 1.5 mV.",
               ".options reltol=1e-4",
               ".end"]
@@ -134,12 +145,27 @@ def set_code(expression):
 
 
 def strobe():
+    """One strobe with HOLD at target.
+
+    On a 2 pF / 23 share the switch's pedestal is 23 times that of the converter, some
+    30 mV, so the source is set back by the pedestal of the last strobe and HOLD is read
+    as held, just before the strobe.
+    """
     return ["let cmpval = -10",
+            "let held = -10",
+            "alter VHOLD dc = target - pedestal",
             TRAN,
             f"meas tran cmpval find v(CMP) at={STROBE_READ}",
+            f"meas tran held find v(HOLD) at={HOLD_READ}",
             "let decision = 0",
             "if cmpval < -1",
             "  let errors = errors + 1",
+            "end",
+            "if held < -1",
+            "  let errors = errors + 1",
+            "else",
+            "  let pedestal = held - (target - pedestal)",
+            "  let hold_level = held",
             "end",
             f"if cmpval > {TRIP}",
             "  let decision = 1",
@@ -148,23 +174,32 @@ def strobe():
 
 
 def search(result, level, center, half_width, steps):
-    """Binary search of the HOLD offset at which CMP turns to 1, with a wide retry."""
+    """Binary search of the HOLD offset at which CMP turns to 1, with a wide retry.
+
+    The result is the mean of the held HOLD levels on either side of the trip point.
+    A first strobe at the level brings the pedestal up to date.
+    """
     lines = [f"alter VREF dc = {level}",
              f"let center = {center}",
              f"let halfwidth = {half_width}",
-             f"let steps = {steps}"]
+             f"let steps = {steps}",
+             f"let target = {level} + center"]
+    lines += strobe()
     attempt = ["let low = center - halfwidth",
                "let high = center + halfwidth",
+               "let low_held = low",
+               "let high_held = high",
                "let count = 0",
                "while count < steps",
                "  let mid = (low + high)/2",
-               f"  let vhold = {level} + mid",
-               "  alter VHOLD dc = vhold"]
+               f"  let target = {level} + mid"]
     attempt += ["  " + line for line in strobe()]
     attempt += ["  if decision > 0.5",
                 "    let high = mid",
+                f"    let high_held = hold_level - {level}",
                 "  else",
                 "    let low = mid",
+                f"    let low_held = hold_level - {level}",
                 "  end",
                 "  let count = count + 1",
                 "end",
@@ -186,15 +221,16 @@ def search(result, level, center, half_width, steps):
               "    let errors = errors + 1",
               "  end",
               "end",
-              f"let {result} = (low + high)/2"]
+              f"let {result} = (low_held + high_held)/2"]
     return lines
 
 
 def calibration():
     """Seven-bit successive approximation with HOLD equal to the tap, as the controller does it."""
     lines = [f"alter VREF dc = {LEVEL_MID}",
-             f"alter VHOLD dc = {LEVEL_MID}",
-             "let code = 0"]
+             f"let target = {LEVEL_MID}"]
+    lines += strobe()
+    lines.append("let code = 0")
     for bit in range(6, -1, -1):
         lines.append(f"let trial = code + {2 ** bit}")
         lines += set_code("trial")
@@ -207,14 +243,17 @@ def calibration():
 
 def driver(decks):
     names = ["cmpval", "decision", "errors", "bitval", "center", "halfwidth", "steps", "low",
-             "high", "count", "mid", "vhold", "edge", "code", "trial"] + FIELDS[:-1]
+             "high", "low_held", "high_held", "count", "mid", "target", "held", "hold_level", "pedestal",
+             "edge",
+             "code", "trial"] + FIELDS[:-1]
     lines = ["* slice_blocks driver", ".control", "set noaskquit"]
     # every vector is made before the first analysis so that it lives in the const plot
     lines += [f"let {name} = 0" for name in names]
     lines.append("foreach deck " + " ".join(decks))
     body = ["source $deck",
-            "save v(CMP)",
-            "let errors = 0"]
+            "save v(CMP) v(HOLD)",
+            "let errors = 0",
+            "let pedestal = 0"]
     # offsets that are reported resolve to 0.05 mV, the end codes only feed the step and
     # range and resolve to 0.4 mV
     body += set_code("64")
