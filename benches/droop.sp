@@ -90,14 +90,19 @@ meas tran input_level find v(SOURCE) at=1.52u
 
 * RESULTS
 * A failed measure leaves its level at 1e9. A switch that never closed leaves HOLD at its start
-* and shows no droop, so the tracking error is checked as well.
+* and shows no droop, so where HOLD missed VIN by 2 mV or more before sampling, the droop is
+* taken from VIN itself and the row fails on it.
 let level_sum = abs(hold_settled) + abs(hold_sampled) + abs(hold_decision) + abs(input_level)
-let tracking_error = abs(hold_settled - input_level)
-if level_sum < 1e8 and tracking_error < 2e-3
+if level_sum < 1e8
+  let tracking_error_mv = abs(hold_settled - input_level)*1e3
   let droop_mv = abs(hold_decision - hold_sampled)*1e3
+  if tracking_error_mv >= 2
+    let droop_mv = abs(hold_decision - input_level)*1e3
+  end
   let pedestal_mv = (hold_sampled - input_level)*1e3
   print droop_mv
   print pedestal_mv
+  print tracking_error_mv
 else
   echo "droop_mv = failed"
   echo "pedestal_mv = failed"

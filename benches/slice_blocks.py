@@ -11,7 +11,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SLICE_WRAPPER = os.path.join(ROOT, "analog", "slice.spice")
 # ngspice keeps the first definition of a subcircuit, so the signoff netlist's sampler
 # wins over this one once the bench's cells list it.
-SAMPLER = os.path.join(ROOT, "analog", "sampler.spice")
 LEVEL_MID = 1.1
 LEVEL_LOW = 0.7
 LEVEL_HIGH = 1.5
@@ -87,7 +86,6 @@ def slice_deck(index, header, netlist, corner):
              f".include {header}",
              f".include {netlist}",
              f".include {SLICE_WRAPPER}",
-             f".include {SAMPLER}",
              "",
              "* SUPPLIES AND BIAS",
              "VDD VDDA 0 {vdd}",
@@ -118,7 +116,9 @@ def slice_deck(index, header, netlist, corner):
               "CCMP CMP 0 5f",
               "",
               "* SAMPLING SWITCH",
-              "* HOLD floats on its 2 pF / 23 share once the switch opens.",
+              "* The sampler's transmission gate scaled to one slice's share of HOLD, nfet first",
+              "* as in the sampler. The whole switch on a 1/23 share weighs its level-dependent",
+              "* capacitance 23 times and moved the trimmed offsets at 0.7 V and 1.5 V by 1 to 3 mV.",
               f"VHOLD hold_source 0 dc {LEVEL_MID}",
               "RHOLD hold_source hold_input 10k",
               "VTRACK track_drive 0 PWL(0 {vdd} 2n {vdd} 2.3n 0)",
@@ -127,8 +127,11 @@ def slice_deck(index, header, netlist, corner):
               "XTRACKP track_middle track_input VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
               "XTRACKBN track track_middle 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
               "XTRACKBP track track_middle VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
-              "XSAMPLE hold_input HOLD track VDDA 0 sampler_switch",
-              "XCHOLD HOLD 0 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ 60 fF, the switch adds 30 fF of its own",
+              "XTRACKCN track_b track 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+              "XTRACKCP track_b track VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
+              "XSAMPLEN hold_input track HOLD 0 sky130_fd_pr__nfet_01v8_lvt w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ 11 um / 23",
+              "XSAMPLEP hold_input track_b HOLD VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 8 um / 23, held at the minimum width",
+              "XCHOLD HOLD 0 sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45 $ 2 pF / 23",
               "",
               "* The default tolerance and a 2.5 ns step move ff_hot thresholds by up to 1.5 mV.",
               ".options reltol=1e-4",
@@ -147,9 +150,8 @@ def set_code(expression):
 def strobe():
     """One strobe with HOLD at target.
 
-    On a 2 pF / 23 share the switch's pedestal is 23 times that of the converter, some
-    30 mV, so the source is set back by the pedestal of the last strobe and HOLD is read
-    as held, just before the strobe.
+    The source is set back by the pedestal of the last strobe, and HOLD is read as held,
+    just before the strobe, so the offsets do not include the switch's pedestal.
     """
     return ["let cmpval = -10",
             "let held = -10",
@@ -304,7 +306,7 @@ def main():
     os.makedirs(workdir, exist_ok=True)
     netlist = os.path.abspath(netlist)
     with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
+        handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
 
     decks = []
     for index, path in enumerate(seeded_headers(header, workdir)):

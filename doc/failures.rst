@@ -154,8 +154,26 @@ Cells missing from a command bench
    leaf cells that they simulate.
 
 Slow set-up of the whole converter
-   ngspice spends about 150 s expanding the subcircuits of the 2,700 transistors of the
-   whole converter, because every SKY130 device instance carries its own copy of the binned
-   models, and the expansion time grows faster than the instance count (7 s for 4 slices,
-   125 s for 23). With a 5 ns maximum step the analysis then took another 16 minutes. The
-   maximum step is now 20 ns, which cut the analysis of the first 6 us from 76 s to 25 s.
+   ngspice spent 217 s expanding the subcircuits of the 2,700 transistors of the whole
+   converter and 53 s parsing them. The convert bench wrote its own .spiceinit with only the
+   thread count, so ngspice checked every binned model of every SKY130 device instance. With
+   ngbehavior=hsa and ng_nomodcheck, as in the sign-off tool's own runs, the same deck
+   expands in 12 s and parses in 4 s, with the same time points.
+
+Convert run over its CPU budget
+   One convert run took 1,479 s of ngspice CPU at ss_cold against 600 s. Besides the set-up
+   above, most of the time goes to the strobes: about 60 time points at each rising edge and
+   40 at each falling edge, many at 10 ps while 23 comparators regenerate, with a quarter of
+   all points rejected. We measured each change on the first 8 us at tt and then on a whole
+   run at ss_cold (six other runs on the machine):
+
+   - a one-step settle and a four-step bracket at -1.2, -0.6, +0.6 and +1.2 mV in place of
+     two and eight steps, 65 us down to 55 us;
+   - a 50 ns maximum step in place of 20 ns (13% fewer points in the first 8 us);
+   - trapezoidal integration with device bypass in place of gear, 1,208 s down to 968 s at
+     ss_cold, with the same codes and offset bounds and HOLD within 0.19 mV of the gear run;
+   - trtol=20, itl4=40 and 1 ns logic edges changed nothing; reltol=2e-4 gave 839 s but
+     turned the code of the 159.5 LSB input, so reltol stays at 1e-4.
+
+   The run stays over budget at 968 s (listed in signoff/pending). Its cost now follows the
+   iterations times the device count, about 64,000 iterations at 11 ms.
