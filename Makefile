@@ -5,7 +5,7 @@ COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/sirocco_cosim.so
 COSIM_SOURCES := rtl/sirocco_cosim.sv rtl/sirocco_ctrl.sv
 
-.PHONY: all netlists cosim test convert check signoff clean
+.PHONY: all netlists layout cosim test convert check signoff clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -19,6 +19,12 @@ all: cosim
 netlists:
 	$(PYTHON) tools/gen_netlists.py
 	$(PYTHON) tools/gen_controller_inc.py
+
+# LAYOUT
+
+# The drawn slice pair, from the devices in analog/slice_core.spice.
+layout:
+	$(PYTHON) tools/draw_slice_pair.py
 
 # CO-SIMULATION LIBRARY
 

@@ -1,0 +1,382 @@
+#!/usr/bin/env python3
+import dataclasses
+import pathlib
+import re
+
+import klayout.db as db
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CORE_NETLIST = ROOT / "analog/slice_core.spice"
+PAIR_NETLIST = ROOT / "analog/slice_pair.spice"
+OUTPUT = ROOT / "build/gds/slice_pair.gds"
+
+# LAYERS
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+MET3_LABEL = (70, 5)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+LVTN = (125, 44)
+HVTP = (78, 44)
+
+THRESHOLD_LAYER = {"nfet_01v8_lvt": LVTN, "pfet_01v8_lvt": LVTN, "pfet_01v8_hvt": HVTP}
+
+# GRID (nm)
+COLUMN = 480                # pitch of the vertical met2 wires
+CONTACT_SIDE = 145          # contact column centre to diffusion edge
+RAIL_HEIGHT = 410           # substrate or well tap strip
+DIFF_BOTTOM = 700           # difftap.3 from the tap strip
+TRACK_WIDTH = 330
+TRACK_PITCH = 660
+SECTION_GAP = 5 * COLUMN    # keeps wells and implants of unlike sections apart
+SLICE_GAP = 4 * COLUMN
+CAP_CLEARANCE = 1500        # capm.2b: 1.2 um from the bottom plate to other met3
+
+# PLACEMENT ORDER
+# Sections of slice_core in the order they are placed from the left edge of slice A.
+# Slice B is placed mirrored, so that the tap switches of both slices meet in the middle
+# and their shared select lines stay short. Sections that the netlist adds later go last.
+SECTIONS = ["OFFSET TRIM", "TRIM INVERTERS", "OUTPUT LATCH", "REGENERATION", "PRECHARGE",
+            "STROBE PHASES", "TAIL", "INPUT PAIR", "REFERENCE ISOLATION", "TAP SWITCHES"]
+MATCHED = {"INPUT PAIR": r"XM[HR]\d+", "OFFSET TRIM": r"XC[RH]\d+"}
+
+
+@dataclasses.dataclass
+class Device:
+    name: str
+    model: str
+    nets: list
+    w: float
+    l: float
+    m: int
+    section: str
+
+
+def nm(microns):
+    return int(round(microns * 200)) * 5
+
+
+def joined_lines(path):
+    text = re.sub(r"\n\+", " ", path.read_text())
+    return [line.split(" $ ")[0].rstrip() for line in text.splitlines()]
+
+
+def read_core():
+    ports, devices, section = [], [], ""
+    for line in joined_lines(CORE_NETLIST):
+        words = line.split()
+        if not words:
+            continue
+        if re.fullmatch(r"\* [A-Z][A-Z ]+", line.strip()):
+            section = line.strip()[2:]
+        elif words[0].lower() == ".subckt":
+            ports = words[2:]
+        elif words[0][0] in "Xx":
+            values = dict(word.lower().split("=") for word in words if "=" in word)
+            plain = [word for word in words[1:] if "=" not in word]
+            model = plain[-1].replace("sky130_fd_pr__", "")
+            devices.append(Device(words[0], model, plain[:-1], float(values["w"]), float(values["l"]),
+                                  int(float(values.get("m", 1))), section))
+    return ports, devices
+
+
+def read_pair(core_ports):
+    """{slice name: {slice_core net: pair net}} from the instances of slice_core."""
+    slices = {}
+    for line in joined_lines(PAIR_NETLIST):
+        words = line.split()
+        if words and words[0][0] in "Xx" and words[-1] == "slice_core":
+            slices[words[0][1:]] = dict(zip(core_ports, words[1:-1]))
+    return slices
+
+
+def supply(model):
+    return "VDDA" if model.startswith("pfet") else "VSSA"
+
+
+# DEVICE GROUPS
+
+def common_centroid(devices):
+    """The matched pair as A B B A: the sides are told apart by their gates."""
+    sides = {}
+    for device in devices:
+        sides.setdefault(device.nets[1], []).append(device)
+    if len(sides) != 2 or any(len(side) != 2 for side in sides.values()):
+        return devices
+    outer, inner = sides.values()
+    return [outer[0], inner[0], inner[1], outer[1]]
+
+
+def with_dummies(devices):
+    first = devices[0]
+    dummy = Device("dummy", first.model, [supply(first.model)] * 4, first.w, first.l, 1, first.section)
+    return [dummy, *devices, dummy]
+
+
+def groups(devices):
+    """Lists of devices of one model, in placement order; each becomes a section of the row."""
+    by_section = {}
+    for device in devices:
+        by_section.setdefault(device.section, []).append(device)
+    order = SECTIONS + [name for name in by_section if name not in SECTIONS]
+    found = []
+    for name in order:
+        members = by_section.get(name, [])
+        pattern = MATCHED.get(name)
+        matched = [device for device in members if pattern and re.fullmatch(pattern, device.name)]
+        rest = [device for device in members if device not in matched]
+        if matched:
+            models = list(dict.fromkeys(device.model for device in matched))
+            for model in models:
+                row = [device for device in matched if device.model == model]
+                if name == "INPUT PAIR":
+                    row = common_centroid(row)
+                found.append(with_dummies(row))
+        for model in dict.fromkeys(device.model for device in rest if device.model.startswith(("nfet", "pfet"))):
+            found.append([device for device in rest if device.model == model])
+    merged = []
+    for group in found:
+        if merged and merged[-1][0].model == group[0].model:
+            merged[-1] = merged[-1] + group
+        else:
+            merged.append(group)
+    return merged
+
+
+# DRAWING
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell("slice_pair")
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.shapes(self.layout.layer(*layer)).insert(db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def square(self, layer, x, y, half):
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+    def label(self, text, x, y):
+        self.cell.shapes(self.layout.layer(*MET3_LABEL)).insert(db.Text(text, db.Trans(db.Point(x, y))))
+
+
+@dataclasses.dataclass
+class Terminal:
+    x: int
+    y: int                  # via1 centre, where the met2 wire starts
+    net: str
+
+
+def contact_column(drawing, x, y0, y1):
+    """Licons, li, mcons and met1 over a source or drain; returns the via1 centre."""
+    count = max(1, (y1 - y0 - 80 + 170) // 340)
+    first = (y0 + y1) // 2 - (count - 1) * 170
+    first -= first % 5
+    for index in range(count):
+        drawing.square(LICON, x, first + index * 340, 85)
+    li_bottom, li_top = first - 85 - 100, first + (count - 1) * 340 + 85 + 100
+    drawing.box(LI, x - 85, li_bottom, x + 85, li_top)
+    cuts = max(1, (li_top - li_bottom - 170) // 360 + 1)
+    low = (li_bottom + li_top) // 2 - (cuts - 1) * 180
+    low -= low % 5
+    for index in range(cuts):
+        drawing.square(MCON, x, low + index * 360, 85)
+    high = low + (cuts - 1) * 360
+    drawing.box(MET1, x - 130, min(low - 145, high - 240), x + 130, high + 160)
+    drawing.square(VIA1, x, high, 75)
+    return high
+
+
+def draw_device(drawing, device, nets, x0):
+    """One device of m fingers with its first contact column at x0; returns its terminals and right end."""
+    length, width = nm(device.l), nm(device.w)
+    pitch = 2 * COLUMN * -(-(length + 280) // (2 * COLUMN))
+    fingers = device.m
+    y0, y1 = DIFF_BOTTOM, DIFF_BOTTOM + width
+    drain, gate, source = (nets[net] for net in device.nets[:3])
+    right = x0 + fingers * pitch
+    drawing.box(DIFF, x0 - CONTACT_SIDE, y0, right + CONTACT_SIDE, y1)
+    drawing.box(PSDM if device.model.startswith("pfet") else NSDM, x0 - CONTACT_SIDE - 125, y0 - 125,
+                right + CONTACT_SIDE + 125, y1 + 125)
+    terminals = []
+    for index in range(fingers + 1):
+        x = x0 + index * pitch
+        terminals.append(Terminal(x, contact_column(drawing, x, y0, y1), drain if index % 2 else source))
+
+    # Gates and the poly bar that joins them
+    left_edge = x0 + pitch // 2 - length // 2
+    left_edge -= left_edge % 5
+    for index in range(fingers):
+        x = left_edge + index * pitch
+        drawing.box(POLY, x, y0 - 130, x + length, y1 + 170)
+    gate_x, gate_y = x0 + pitch // 2, y1 + 335
+    drawing.box(POLY, min(left_edge, gate_x - 135), y1 + 170,
+                max(left_edge + (fingers - 1) * pitch + length, gate_x + 135), y1 + 500)
+    drawing.square(LICON, gate_x, gate_y, 85)
+    drawing.square(NPC, gate_x, gate_y, 185)
+    drawing.box(LI, gate_x - 85, gate_y - 185, gate_x + 85, gate_y + 185)
+    drawing.square(MCON, gate_x, gate_y, 85)
+    drawing.box(MET1, gate_x - 130, gate_y - 170, gate_x + 130, gate_y + 170)
+    drawing.square(VIA1, gate_x, gate_y, 75)
+    terminals.append(Terminal(gate_x, gate_y, gate))
+    return terminals, right, gate_y + 170
+
+
+def draw_rail(drawing, model, x0, x1):
+    """Substrate tap under an nfet section, well tap under a pfet section, with met1 along it."""
+    drawing.box(TAP, x0, 0, x1, RAIL_HEIGHT)
+    drawing.box(NSDM if model.startswith("pfet") else PSDM, x0 - 125, -125, x1 + 125, DIFF_BOTTOM - 125)
+    first, last = x0 + 120, x1 - 120 - 170
+    count = (last - first) // 360 + 1
+    for index in range(count):
+        x = first + index * 360
+        drawing.box(LICON, x, 120, x + 170, 290)
+        drawing.box(MCON, x, 120, x + 170, 290)
+    drawing.box(LI, first - 80, 40, first + (count - 1) * 360 + 250, 370)
+    drawing.box(MET1, x0, 60, x1, 350)
+
+
+def draw_section(drawing, group, nets, x_feed):
+    """A tap rail, a feed from it to the channel, and the devices of one model; returns terminals and right end."""
+    model = group[0].model
+    terminals = [Terminal(x_feed, 205, supply(model))]
+    drawing.square(VIA1, x_feed, 205, 75)
+    x, tops, diff_top = x_feed + 2 * COLUMN, [], 0
+    first = x
+    for device in group:
+        found, right, top = draw_device(drawing, device, nets[device.name] if device.name != "dummy" else
+                                        {net: net for net in device.nets}, x)
+        terminals += found
+        tops.append(top)
+        diff_top = max(diff_top, DIFF_BOTTOM + nm(device.w))
+        last, x = right, right + 2 * COLUMN
+    draw_rail(drawing, model, x_feed - 300, last + 300)
+
+    # Implants and wells
+    left, right = first - CONTACT_SIDE, last + CONTACT_SIDE
+    if model in THRESHOLD_LAYER:
+        drawing.box(THRESHOLD_LAYER[model], left - 180, DIFF_BOTTOM - 180, right + 180, diff_top + 180)
+    if model.startswith("pfet"):
+        drawing.box(NWELL, x_feed - 480, -180, last + 480, diff_top + 180)
+    return terminals, last, max(tops)
+
+
+def draw_capacitor(drawing, x0, y0, width, length):
+    """MIM capacitor with a strip of bottom plate below it for the bottom plate's via3; returns both via3 sites."""
+    capm_x0, capm_y0 = x0 + 140, y0 + 840
+    capm_x1, capm_y1 = capm_x0 + width, capm_y0 + length
+    drawing.box(MET3, x0, y0, capm_x1 + 140, capm_y1 + 140)
+    drawing.box(CAPM, capm_x0, capm_y0, capm_x1, capm_y1)
+    drawing.box(MET4, capm_x0 + 100, capm_y0 + 100, capm_x1 - 100, capm_y1 - 100)
+    for x in range(capm_x0 + 400, capm_x1 - 500, 800):
+        for y in range(capm_y0 + 400, capm_y1 - 500, 800):
+            drawing.box(VIA3, x, y, x + 200, y + 200)
+    bottom = (x0 + 400, y0 + 300)
+    drawing.square(VIA3, *bottom, 100)
+    drawing.box(MET4, bottom[0] - 165, bottom[1] - 165, bottom[0] + 165, bottom[1] + 165)
+    return {"top": (capm_x1 - 400, capm_y0 + 400), "bottom": bottom}
+
+
+def assign_tracks(spans):
+    """Left-edge channel assignment: nets whose spans are 300 nm apart share a track."""
+    ends, tracks = [], {}
+    for net, (left, right) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
+        for index, end in enumerate(ends):
+            if end + 300 <= left:
+                ends[index], tracks[net] = right, index
+                break
+        else:
+            tracks[net] = len(ends)
+            ends.append(right)
+    return tracks
+
+
+def main():
+    core_ports, devices = read_core()
+    slices = read_pair(core_ports)
+    pair_ports = next(line.split()[2:] for line in joined_lines(PAIR_NETLIST) if line.startswith(".subckt"))
+    drawing = Drawing()
+
+    # ROW
+    terminals, caps, x, tops = [], [], 0, []
+    ordered = groups(devices)
+    for number, (name, ports) in enumerate(slices.items()):
+        nets = {device.name: {net: ports.get(net, f"{name}_{net}") for net in device.nets} for device in devices}
+        placed = ordered if number == 0 else [list(reversed(group)) for group in reversed(ordered)]
+        first_terminal = len(terminals)
+        for group in placed:
+            found, last, top = draw_section(drawing, group, nets, x)
+            terminals += found
+            tops.append(top)
+            x = last + SECTION_GAP
+        for device in devices:
+            if device.model.startswith("cap_mim"):
+                top_net, bottom_net = (nets[device.name][net] for net in device.nets[:2])
+                near = [terminal.x for terminal in terminals[first_terminal:] if terminal.net == top_net]
+                for copy in range(device.m):
+                    caps.append((device, top_net, bottom_net, sum(near) // len(near) + copy * (nm(device.w) + 2000)))
+        x += SLICE_GAP
+
+    # CHANNEL
+    channel = max(tops) + 800
+    caps_bottom_pending = []
+    spans = {}
+    for terminal in terminals:
+        left, right = spans.get(terminal.net, (terminal.x, terminal.x))
+        spans[terminal.net] = (min(left, terminal.x), max(right, terminal.x))
+    for device, top_net, bottom_net, cap_x in caps:
+        width = nm(device.w)
+        drops = {top_net: cap_x + 140 + width - 400, bottom_net: cap_x + 400}
+        for net, drop in drops.items():
+            left, right = spans.get(net, (drop, drop))
+            spans[net] = (min(left, drop), max(right, drop))
+        caps_bottom_pending.append((device, cap_x, drops))
+    spans = {net: (left - 190, max(right + 190, left - 190 + 800)) for net, (left, right) in spans.items()}
+    tracks = assign_tracks(spans)
+    centre = {net: channel + TRACK_WIDTH // 2 + index * TRACK_PITCH for net, index in tracks.items()}
+    for net, (left, right) in spans.items():
+        y = centre[net]
+        drawing.box(MET3, left, y - TRACK_WIDTH // 2, right, y + TRACK_WIDTH // 2)
+    for terminal in terminals:
+        y = centre[terminal.net]
+        drawing.box(MET2, terminal.x - 140, terminal.y - 160, terminal.x + 140, y + 185)
+        drawing.square(VIA2, terminal.x, y, 100)
+
+    # REFERENCE CAPACITORS
+    cap_bottom = channel + len(set(tracks.values())) * TRACK_PITCH + CAP_CLEARANCE
+    for device, cap_x, drops in caps_bottom_pending:
+        sites = draw_capacitor(drawing, cap_x, cap_bottom, nm(device.w), nm(device.l))
+        for (net, drop), (x_site, y_site) in zip(drops.items(), (sites["top"], sites["bottom"])):
+            y = centre[net]
+            drawing.square(VIA3, drop, y, 100)
+            drawing.box(MET4, drop - 165, y - 165, drop + 165, y_site + 165)
+
+    # PORT LABELS
+    for port in pair_ports:
+        left, right = spans[port]
+        drawing.label(port, (left + right) // 2, centre[port])
+
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    drawing.layout.write(str(OUTPUT))
+    box = drawing.cell.dbbox()
+    print(f"wrote {OUTPUT.relative_to(ROOT)}: {box.width():.1f} x {box.height():.1f} um, "
+          f"{len(tracks)} nets on {len(set(tracks.values()))} tracks")
+
+
+if __name__ == "__main__":
+    main()
