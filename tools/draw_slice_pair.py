@@ -47,12 +47,15 @@ SLICE_GAP = 4 * COLUMN
 CAP_CLEARANCE = 1500        # capm.2b: 1.2 um from the bottom plate to other met3
 
 # PLACEMENT ORDER
-# Sections of slice_core in the order they are placed from the left edge of slice A.
-# Slice B is placed mirrored, so that the tap switches of both slices meet in the middle
-# and their shared select lines stay short. Sections that the netlist adds later go last.
-SECTIONS = ["OFFSET TRIM", "TRIM INVERTERS", "OUTPUT LATCH", "REGENERATION", "PRECHARGE",
-            "STROBE PHASES", "TAIL", "INPUT PAIR", "REFERENCE ISOLATION", "TAP SWITCHES"]
-MATCHED = {"INPUT PAIR": r"XM[HR]\d+", "OFFSET TRIM": r"XC[RH]\d+"}
+# Rows of each slice, bottom up, and the sections of slice_core in each, from the left edge of
+# slice A. Slice B is mirrored, so that both slices' tap switches face each other across the
+# spines and the shared select lines stay short. Sections that the netlist adds later join the
+# middle row.
+ROWS = [["TRIM INVERTERS", "OFFSET TRIM"],
+        ["OUTPUT LATCH", "REGENERATION", "PRECHARGE", "STROBE PHASES", "TAIL", "INPUT PAIR"],
+        ["TAP SWITCHES", "REFERENCE ISOLATION"]]
+EXTRA_ROW = 1
+MATCHED = {"INPUT PAIR": [r"XM[HR]\d+"], "OFFSET TRIM": [r"XCR\d+", r"XCH\d+"]}
 
 
 @dataclasses.dataclass
@@ -127,25 +130,20 @@ def with_dummies(devices):
     return [dummy, *devices, dummy]
 
 
-def groups(devices):
+def groups(devices, sections):
     """Lists of devices of one model, in placement order; each becomes a section of the row."""
     by_section = {}
     for device in devices:
         by_section.setdefault(device.section, []).append(device)
-    order = SECTIONS + [name for name in by_section if name not in SECTIONS]
     found = []
-    for name in order:
-        members = by_section.get(name, [])
-        pattern = MATCHED.get(name)
-        matched = [device for device in members if pattern and re.fullmatch(pattern, device.name)]
-        rest = [device for device in members if device not in matched]
-        if matched:
-            models = list(dict.fromkeys(device.model for device in matched))
-            for model in models:
+    for name in sections:
+        rest = by_section.get(name, [])
+        for pattern in MATCHED.get(name, []):
+            matched = [device for device in rest if re.fullmatch(pattern, device.name)]
+            rest = [device for device in rest if device not in matched]
+            for model in dict.fromkeys(device.model for device in matched):
                 row = [device for device in matched if device.model == model]
-                if name == "INPUT PAIR":
-                    row = common_centroid(row)
-                found.append(with_dummies(row))
+                found.append(with_dummies(common_centroid(row) if name == "INPUT PAIR" else row))
         for model in dict.fromkeys(device.model for device in rest if device.model.startswith(("nfet", "pfet"))):
             found.append([device for device in rest if device.model == model])
     merged = []
@@ -157,13 +155,28 @@ def groups(devices):
     return merged
 
 
+def rows(devices):
+    sections = [list(row) for row in ROWS]
+    placed = {name for row in ROWS for name in row}
+    sections[EXTRA_ROW] += [name for name in dict.fromkeys(device.section for device in devices) if name not in placed]
+    return [groups(devices, row) for row in sections]
+
+
 # DRAWING
 
 class Drawing:
     def __init__(self):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell("slice_pair")
+        self.top = self.cell = self.layout.create_cell("slice_pair")
+
+    def part(self, name):
+        """Later shapes go to a cell of their own, placed with place()."""
+        self.cell = self.layout.create_cell(name)
+        return self.cell
+
+    def place(self, part, x, y):
+        self.top.insert(db.CellInstArray(part.cell_index(), db.Trans(x, y)))
 
     def box(self, layer, x0, y0, x1, y1):
         self.cell.shapes(self.layout.layer(*layer)).insert(db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
@@ -306,76 +319,134 @@ def assign_tracks(spans):
     return tracks
 
 
+def draw_part(drawing, name, groups, nets):
+    """A row of one slice in its own cell, from x = 0; returns its cell, terminals, width and top."""
+    part = drawing.part(name)
+    terminals, x, tops = [], 2 * COLUMN, []
+    for group in groups:
+        found, last, top = draw_section(drawing, group, nets, x)
+        terminals += found
+        tops.append(top)
+        x = last + SECTION_GAP
+    return part, terminals, last + 2 * COLUMN, max(tops)
+
+
+def spine_order(net, slices):
+    """Slice A's spines on the left, the shared ones in the middle, slice B's on the right."""
+    owners = [number for number, name in enumerate(slices) if net.startswith(f"{name}_")]
+    return (2 * owners[0] if owners else 1, net)
+
+
 def main():
     core_ports, devices = read_core()
     slices = read_pair(core_ports)
     pair_ports = next(line.split()[2:] for line in joined_lines(PAIR_NETLIST) if line.startswith(".subckt"))
     drawing = Drawing()
 
-    # ROW
-    terminals, caps, x, tops = [], [], 0, []
-    ordered = groups(devices)
+    # ROWS OF EACH SLICE
+    parts = []              # (slice number, row, cell, terminals, width, top)
+    layout_rows = rows(devices)
     for number, (name, ports) in enumerate(slices.items()):
         nets = {device.name: {net: ports.get(net, f"{name}_{net}") for net in device.nets} for device in devices}
-        placed = ordered if number == 0 else [list(reversed(group)) for group in reversed(ordered)]
-        first_terminal = len(terminals)
-        for group in placed:
-            found, last, top = draw_section(drawing, group, nets, x)
-            terminals += found
-            tops.append(top)
-            x = last + SECTION_GAP
+        for row, placed in enumerate(layout_rows):
+            if number:
+                placed = [list(reversed(group)) for group in reversed(placed)]
+            if placed:
+                parts.append((number, row, *draw_part(drawing, f"{name}_row{row}", placed, nets)))
+    caps = []               # (device, top net, bottom net, slice number)
+    for number, (name, ports) in enumerate(slices.items()):
         for device in devices:
             if device.model.startswith("cap_mim"):
-                top_net, bottom_net = (nets[device.name][net] for net in device.nets[:2])
-                near = [terminal.x for terminal in terminals[first_terminal:] if terminal.net == top_net]
-                for copy in range(device.m):
-                    caps.append((device, top_net, bottom_net, sum(near) // len(near) + copy * (nm(device.w) + 2000)))
-        x += SLICE_GAP
+                top_net, bottom_net = (ports.get(net, f"{name}_{net}") for net in device.nets[:2])
+                caps += [(device, top_net, bottom_net, number)] * device.m
 
-    # CHANNEL
-    channel = max(tops) + 800
-    caps_bottom_pending = []
-    spans = {}
-    for terminal in terminals:
-        left, right = spans.get(terminal.net, (terminal.x, terminal.x))
-        spans[terminal.net] = (min(left, terminal.x), max(right, terminal.x))
-    for device, top_net, bottom_net, cap_x in caps:
-        width = nm(device.w)
-        drops = {top_net: cap_x + 140 + width - 400, bottom_net: cap_x + 400}
-        for net, drop in drops.items():
-            left, right = spans.get(net, (drop, drop))
-            spans[net] = (min(left, drop), max(right, drop))
-        caps_bottom_pending.append((device, cap_x, drops))
-    spans = {net: (left - 190, max(right + 190, left - 190 + 800)) for net, (left, right) in spans.items()}
-    tracks = assign_tracks(spans)
-    centre = {net: channel + TRACK_WIDTH // 2 + index * TRACK_PITCH for net, index in tracks.items()}
-    for net, (left, right) in spans.items():
-        y = centre[net]
-        drawing.box(MET3, left, y - TRACK_WIDTH // 2, right, y + TRACK_WIDTH // 2)
-    for terminal in terminals:
-        y = centre[terminal.net]
-        drawing.box(MET2, terminal.x - 140, terminal.y - 160, terminal.x + 140, y + 185)
-        drawing.square(VIA2, terminal.x, y, 100)
+    # SPINES
+    top_row = len(layout_rows) - 1
+    channels = {}
+    for number, row, _, terminals, _, _ in parts:
+        for terminal in terminals:
+            channels.setdefault(terminal.net, set()).add(row)
+    for _, top_net, bottom_net, _ in caps:
+        for net in (top_net, bottom_net):
+            channels.setdefault(net, set()).add(top_row)
+    spines = sorted((net for net, used in channels.items() if len(used) > 1), key=lambda net: spine_order(net, slices))
+    left_width = max(width for number, _, _, _, width, _ in parts if number == 0)
+    spine_x = {net: left_width + 2 * COLUMN + index * COLUMN for index, net in enumerate(spines)}
+    right_start = left_width + (len(spines) + 3) * COLUMN
+
+    # PLACEMENT
+    offsets = {}
+    for number, row, part, terminals, width, _ in parts:
+        offsets[number, row] = left_width - width if number == 0 else right_start
+    spans = [{} for _ in layout_rows]
+    columns = [[] for _ in layout_rows]     # (x, y of via1, net) in the row's own y
+    for number, row, part, terminals, width, _ in parts:
+        for terminal in terminals:
+            columns[row].append((terminal.x + offsets[number, row], terminal.y, terminal.net))
+    cap_sites = []
+    for index, (device, top_net, bottom_net, number) in enumerate(caps):
+        near = [x for x, _, net in columns[top_row] if net == top_net] or [spine_x.get(top_net, 0)]
+        cap_x = sum(near) // len(near) - nm(device.w) // 2
+        cap_sites.append((cap_x, {top_net: cap_x + 140 + nm(device.w) - 400, bottom_net: cap_x + 400}))
+    for row in range(len(layout_rows)):
+        points = [(x, net) for x, _, net in columns[row]]
+        points += [(x, net) for net, x in spine_x.items() if row in channels[net]]
+        if row == top_row:
+            points += [(x, net) for _, drops in cap_sites for net, x in drops.items()]
+        for x, net in points:
+            left, right = spans[row].get(net, (x, x))
+            spans[row][net] = (min(left, x), max(right, x))
+        spans[row] = {net: (left - 190, max(right + 190, left - 190 + 800)) for net, (left, right) in spans[row].items()}
+
+    # CHANNELS
+    y, centres, channel_tops = 0, [], []
+    for row in range(len(layout_rows)):
+        height = max(top for _, placed_row, _, _, _, top in parts if placed_row == row)
+        for number, placed_row, part, _, _, _ in parts:
+            if placed_row == row:
+                drawing.place(part, offsets[number, row], y)
+        channel = y + height + 800
+        tracks = assign_tracks(spans[row])
+        centres.append({net: channel + TRACK_WIDTH // 2 + index * TRACK_PITCH for net, index in tracks.items()})
+        for net, (left, right) in spans[row].items():
+            middle = centres[row][net]
+            drawing.top.shapes(drawing.layout.layer(*MET3)).insert(
+                db.Box(left, middle - TRACK_WIDTH // 2, right, middle + TRACK_WIDTH // 2))
+        drawing.cell = drawing.top
+        for x, via_y, net in columns[row]:
+            middle = centres[row][net]
+            drawing.box(MET2, x - 140, y + via_y - 160, x + 140, middle + 185)
+            drawing.square(VIA2, x, middle, 100)
+        channel_tops.append(channel + len(set(tracks.values())) * TRACK_PITCH)
+        y = channel_tops[-1] + 600
+    for net, x in spine_x.items():
+        heights = [centres[row][net] for row in sorted(channels[net])]
+        drawing.box(MET2, x - 140, heights[0] - 185, x + 140, heights[-1] + 185)
+        for middle in heights:
+            drawing.square(VIA2, x, middle, 100)
 
     # REFERENCE CAPACITORS
-    cap_bottom = channel + len(set(tracks.values())) * TRACK_PITCH + CAP_CLEARANCE
-    for device, cap_x, drops in caps_bottom_pending:
+    cap_bottom = channel_tops[-1] + CAP_CLEARANCE
+    for (device, *_), (cap_x, drops) in zip(caps, cap_sites):
         sites = draw_capacitor(drawing, cap_x, cap_bottom, nm(device.w), nm(device.l))
-        for (net, drop), (x_site, y_site) in zip(drops.items(), (sites["top"], sites["bottom"])):
-            y = centre[net]
-            drawing.square(VIA3, drop, y, 100)
-            drawing.box(MET4, drop - 165, y - 165, drop + 165, y_site + 165)
+        for (net, drop), (_, site_y) in zip(drops.items(), (sites["top"], sites["bottom"])):
+            middle = centres[top_row][net]
+            drawing.square(VIA3, drop, middle, 100)
+            drawing.box(MET4, drop - 165, middle - 165, drop + 165, site_y + 165)
 
     # PORT LABELS
     for port in pair_ports:
-        left, right = spans[port]
-        drawing.label(port, (left + right) // 2, centre[port])
+        row = min(channels[port])
+        left, right = spans[row][port]
+        drawing.label(port, (left + right) // 2, centres[row][port])
 
+    drawing.top.flatten(True)
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(OUTPUT))
-    box = drawing.cell.dbbox()
+    box = drawing.top.dbbox()
+    tracks = ", ".join(str(len(set(centre.values()))) for centre in centres)
     print(f"wrote {OUTPUT.relative_to(ROOT)}: {box.width():.1f} x {box.height():.1f} um, "
-          f"{len(tracks)} nets on {len(set(tracks.values()))} tracks")
+          f"{len(spines)} spines, tracks in the channels {tracks}")
 
 
 if __name__ == "__main__":
