@@ -47,15 +47,18 @@ SLICE_GAP = 4 * COLUMN
 CAP_CLEARANCE = 1500        # capm.2b: 1.2 um from the bottom plate to other met3
 
 # PLACEMENT ORDER
-# Rows of each slice, bottom up, and the sections of slice_core in each, from the left edge of
-# slice A. Slice B is mirrored, so that both slices' tap switches face each other across the
-# spines and the shared select lines stay short. Sections that the netlist adds later join the
-# middle row.
-ROWS = [["TRIM INVERTERS", "OFFSET TRIM"],
-        ["OUTPUT LATCH", "REGENERATION", "PRECHARGE", "STROBE PHASES", "TAIL", "INPUT PAIR"],
-        ["TAP SWITCHES", "REFERENCE ISOLATION"]]
-EXTRA_ROW = 1
-MATCHED = {"INPUT PAIR": [r"XM[HR]\d+"], "OFFSET TRIM": [r"XCR\d+", r"XCH\d+"]}
+# Rows of each slice, bottom up, each a list of (section of slice_core, device names) from the
+# left edge of slice A. Slice B is mirrored, so that both slices' tap switches face each other
+# across the spines and the shared select lines stay short. Devices that no entry takes, such as
+# those of a section added later, join the row of the comparator core.
+ALL = r".*"
+ROWS = [[("OFFSET TRIM", r"XCH\d+")],
+        [("TRIM INVERTERS", ALL), ("OFFSET TRIM", r"XCR\d+")],
+        [("OUTPUT LATCH", ALL), ("REGENERATION", ALL), ("PRECHARGE", ALL), ("STROBE PHASES", ALL),
+         ("TAIL", ALL), ("INPUT PAIR", r"XM[HR]\d+"), ("INPUT PAIR", ALL)],
+        [("TAP SWITCHES", ALL), ("REFERENCE ISOLATION", ALL)]]
+EXTRA_ROW = 2
+MATCHED = [("INPUT PAIR", r"XM[HR]\d+"), ("OFFSET TRIM", r"XCH\d+"), ("OFFSET TRIM", r"XCR\d+")]
 
 
 @dataclasses.dataclass
@@ -130,36 +133,34 @@ def with_dummies(devices):
     return [dummy, *devices, dummy]
 
 
-def groups(devices, sections):
-    """Lists of devices of one model, in placement order; each becomes a section of the row."""
-    by_section = {}
-    for device in devices:
-        by_section.setdefault(device.section, []).append(device)
-    found = []
-    for name in sections:
-        rest = by_section.get(name, [])
-        for pattern in MATCHED.get(name, []):
-            matched = [device for device in rest if re.fullmatch(pattern, device.name)]
-            rest = [device for device in rest if device not in matched]
-            for model in dict.fromkeys(device.model for device in matched):
-                row = [device for device in matched if device.model == model]
-                found.append(with_dummies(common_centroid(row) if name == "INPUT PAIR" else row))
-        for model in dict.fromkeys(device.model for device in rest if device.model.startswith(("nfet", "pfet"))):
-            found.append([device for device in rest if device.model == model])
-    merged = []
-    for group in found:
-        if merged and merged[-1][0].model == group[0].model:
-            merged[-1] = merged[-1] + group
-        else:
-            merged.append(group)
-    return merged
-
-
 def rows(devices):
-    sections = [list(row) for row in ROWS]
-    placed = {name for row in ROWS for name in row}
-    sections[EXTRA_ROW] += [name for name in dict.fromkeys(device.section for device in devices) if name not in placed]
-    return [groups(devices, row) for row in sections]
+    """For each row, lists of devices of one model in placement order; each list becomes a section."""
+    taken = set()
+    found = [[] for _ in ROWS]
+    for number, row in enumerate(ROWS):
+        for entry in row:
+            section, pattern = entry
+            chosen = [device for device in devices if device.section == section and device.name not in taken
+                      and re.fullmatch(pattern, device.name) and device.model.startswith(("nfet", "pfet"))]
+            taken.update(device.name for device in chosen)
+            for model in dict.fromkeys(device.model for device in chosen):
+                group = [device for device in chosen if device.model == model]
+                if entry in MATCHED:
+                    group = with_dummies(common_centroid(group) if section == "INPUT PAIR" else group)
+                found[number].append(group)
+
+    # Devices that no entry took
+    left = [device for device in devices if device.name not in taken and device.model.startswith(("nfet", "pfet"))]
+    for key in dict.fromkeys((device.section, device.model) for device in left):
+        found[EXTRA_ROW].append([device for device in left if (device.section, device.model) == key])
+    merged = [[] for _ in found]
+    for number, row in enumerate(found):
+        for group in row:
+            if merged[number] and merged[number][-1][0].model == group[0].model:
+                merged[number][-1] = merged[number][-1] + group
+            else:
+                merged[number].append(group)
+    return merged
 
 
 # DRAWING
