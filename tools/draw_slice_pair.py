@@ -58,6 +58,10 @@ ROWS = [[("OFFSET TRIM", r"XCH\d+")],
          ("TAIL", ALL), ("INPUT PAIR", r"XM[HR]\d+"), ("INPUT PAIR", ALL)],
         [("TAP SWITCHES", ALL), ("REFERENCE ISOLATION", ALL)]]
 EXTRA_ROW = 2
+# Nets of slice_core that are shielded in the channels and spines, because a kick or an
+# unequal coupling on them is an offset.
+GUARDED = ["HOLD", "REF", "hold_drain", "ref_drain", "hold_out", "ref_out"]
+SHIELD = "VSSA"
 MATCHED = [("INPUT PAIR", r"XM[HR]\d+"), ("OFFSET TRIM", r"XCH\d+"), ("OFFSET TRIM", r"XCR\d+")]
 
 
@@ -362,7 +366,10 @@ def main():
                 caps += [(device, top_net, bottom_net, number)] * device.m
 
     # SPINES
+    # Every spine of a guarded net has a VSSA spine on either side.
     top_row = len(layout_rows) - 1
+    guarded = [ports.get(net, f"{name}_{net}") for net in GUARDED for name, ports in slices.items()]
+    guarded = list(dict.fromkeys(guarded))
     channels = {}
     for number, row, _, terminals, _, _ in parts:
         for terminal in terminals:
@@ -370,9 +377,19 @@ def main():
     for _, top_net, bottom_net, _ in caps:
         for net in (top_net, bottom_net):
             channels.setdefault(net, set()).add(top_row)
-    spines = sorted((net for net, used in channels.items() if len(used) > 1), key=lambda net: spine_order(net, slices))
+    spines = []
+    for net in sorted((net for net, used in channels.items() if len(used) > 1 and net != SHIELD),
+                      key=lambda net: spine_order(net, slices)):
+        if net in guarded:
+            spines += [SHIELD] * (not spines or spines[-1] != SHIELD) + [net, SHIELD]
+        else:
+            spines.append(net)
+    spines += [SHIELD] * (SHIELD not in spines)
+    channels[SHIELD] = set(range(len(layout_rows)))
     left_width = max(width for number, _, _, _, width, _ in parts if number == 0)
-    spine_x = {net: left_width + 2 * COLUMN + index * COLUMN for index, net in enumerate(spines)}
+    spine_x = {}
+    for index, net in enumerate(spines):
+        spine_x.setdefault(net, []).append(left_width + 2 * COLUMN + index * COLUMN)
     right_start = left_width + (len(spines) + 3) * COLUMN
 
     # PLACEMENT
@@ -386,12 +403,12 @@ def main():
             columns[row].append((terminal.x + offsets[number, row], terminal.y, terminal.net))
     cap_sites = []
     for index, (device, top_net, bottom_net, number) in enumerate(caps):
-        near = [x for x, _, net in columns[top_row] if net == top_net] or [spine_x.get(top_net, 0)]
+        near = [x for x, _, net in columns[top_row] if net == top_net] or spine_x.get(top_net, [0])
         cap_x = sum(near) // len(near) - nm(device.w) // 2
         cap_sites.append((cap_x, {top_net: cap_x + 140 + nm(device.w) - 400, bottom_net: cap_x + 400}))
     for row in range(len(layout_rows)):
         points = [(x, net) for x, _, net in columns[row]]
-        points += [(x, net) for net, x in spine_x.items() if row in channels[net]]
+        points += [(x, net) for net, places in spine_x.items() if row in channels[net] for x in places]
         if row == top_row:
             points += [(x, net) for _, drops in cap_sites for net, x in drops.items()]
         for x, net in points:
@@ -400,6 +417,9 @@ def main():
         spans[row] = {net: (left - 190, max(right + 190, left - 190 + 800)) for net, (left, right) in spans[row].items()}
 
     # CHANNELS
+    # Each guarded net has a track of its own between two VSSA tracks, which every VSSA wire of
+    # the channel joins, at the foot of the channel, so that its wires run short beside others.
+    # The plain nets share the tracks above by the left-edge rule.
     y, centres, channel_tops = 0, [], []
     for row in range(len(layout_rows)):
         height = max(top for _, placed_row, _, _, _, top in parts if placed_row == row)
@@ -407,31 +427,38 @@ def main():
             if placed_row == row:
                 drawing.place(part, offsets[number, row], y)
         channel = y + height + 800
-        tracks = assign_tracks(spans[row])
-        centres.append({net: channel + TRACK_WIDTH // 2 + index * TRACK_PITCH for net, index in tracks.items()})
-        for net, (left, right) in spans[row].items():
-            middle = centres[row][net]
-            drawing.top.shapes(drawing.layout.layer(*MET3)).insert(
-                db.Box(left, middle - TRACK_WIDTH // 2, right, middle + TRACK_WIDTH // 2))
+        stack = [net for net in guarded if net in spans[row]]
+        tracks = {SHIELD: [2 * index for index in range(len(stack) + 1)]}
+        tracks.update({net: [2 * index + 1] for index, net in enumerate(stack)})
+        plain = {net: span for net, span in spans[row].items() if net not in guarded and net != SHIELD}
+        tracks.update({net: [index + 2 * len(stack) + 1] for net, index in assign_tracks(plain).items()})
+        shielded = [spans[row][net] for net in stack + [SHIELD]]
+        spans[row][SHIELD] = (min(left for left, _ in shielded), max(right for _, right in shielded))
+        centres.append({net: [channel + TRACK_WIDTH // 2 + index * TRACK_PITCH for index in indices]
+                        for net, indices in tracks.items()})
         drawing.cell = drawing.top
+        for net, (left, right) in spans[row].items():
+            for middle in centres[row][net]:
+                drawing.box(MET3, left, middle - TRACK_WIDTH // 2, right, middle + TRACK_WIDTH // 2)
         for x, via_y, net in columns[row]:
-            middle = centres[row][net]
-            drawing.box(MET2, x - 140, y + via_y - 160, x + 140, middle + 185)
-            drawing.square(VIA2, x, middle, 100)
-        channel_tops.append(channel + len(set(tracks.values())) * TRACK_PITCH)
+            drawing.box(MET2, x - 140, y + via_y - 160, x + 140, max(centres[row][net]) + 185)
+            for middle in centres[row][net]:
+                drawing.square(VIA2, x, middle, 100)
+        channel_tops.append(channel + (max(index for indices in tracks.values() for index in indices) + 1) * TRACK_PITCH)
         y = channel_tops[-1] + 600
-    for net, x in spine_x.items():
-        heights = [centres[row][net] for row in sorted(channels[net])]
-        drawing.box(MET2, x - 140, heights[0] - 185, x + 140, heights[-1] + 185)
-        for middle in heights:
-            drawing.square(VIA2, x, middle, 100)
+    for net, places in spine_x.items():
+        heights = [middle for row in sorted(channels[net]) for middle in centres[row][net]]
+        for x in places:
+            drawing.box(MET2, x - 140, min(heights) - 185, x + 140, max(heights) + 185)
+            for middle in heights:
+                drawing.square(VIA2, x, middle, 100)
 
     # REFERENCE CAPACITORS
     cap_bottom = channel_tops[-1] + CAP_CLEARANCE
     for (device, *_), (cap_x, drops) in zip(caps, cap_sites):
         sites = draw_capacitor(drawing, cap_x, cap_bottom, nm(device.w), nm(device.l))
         for (net, drop), (_, site_y) in zip(drops.items(), (sites["top"], sites["bottom"])):
-            middle = centres[top_row][net]
+            middle = max(centres[top_row][net])
             drawing.square(VIA3, drop, middle, 100)
             drawing.box(MET4, drop - 165, middle - 165, drop + 165, site_y + 165)
 
@@ -439,13 +466,13 @@ def main():
     for port in pair_ports:
         row = min(channels[port])
         left, right = spans[row][port]
-        drawing.label(port, (left + right) // 2, centres[row][port])
+        drawing.label(port, (left + right) // 2, centres[row][port][0])
 
     drawing.top.flatten(True)
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(OUTPUT))
     box = drawing.top.dbbox()
-    tracks = ", ".join(str(len(set(centre.values()))) for centre in centres)
+    tracks = ", ".join(str(len({middle for places in centre.values() for middle in places})) for centre in centres)
     print(f"wrote {OUTPUT.relative_to(ROOT)}: {box.width():.1f} x {box.height():.1f} um, "
           f"{len(spines)} spines, tracks in the channels {tracks}")
 
