@@ -42,6 +42,7 @@ RAIL_HEIGHT = 410           # substrate or well tap strip
 DIFF_BOTTOM = 700           # difftap.3 from the tap strip
 TRACK_WIDTH = 330
 TRACK_PITCH = 660
+GUARD_PITCH = 990           # guarded tracks and their shields, to keep their capacitance down
 SECTION_GAP = 5 * COLUMN    # keeps wells and implants of unlike sections apart
 SLICE_GAP = 4 * COLUMN
 CAP_CLEARANCE = 1500        # capm.2b: 1.2 um from the bottom plate to other met3
@@ -220,8 +221,8 @@ def contact_column(drawing, x, y0, y1):
     return high
 
 
-def draw_device(drawing, device, nets, x0):
-    """One device of m fingers with its first contact column at x0; returns its terminals and right end."""
+def draw_device(drawing, device, nets, x0, contact=True):
+    """One device of m fingers with its first contact column at x0; returns its terminals, right end, top and gate bar."""
     length, width = nm(device.l), nm(device.w)
     pitch = 2 * COLUMN * -(-(length + 280) // (2 * COLUMN))
     fingers = device.m
@@ -243,8 +244,10 @@ def draw_device(drawing, device, nets, x0):
         x = left_edge + index * pitch
         drawing.box(POLY, x, y0 - 130, x + length, y1 + 170)
     gate_x, gate_y = x0 + pitch // 2, y1 + 335
-    drawing.box(POLY, min(left_edge, gate_x - 135), y1 + 170,
-                max(left_edge + (fingers - 1) * pitch + length, gate_x + 135), y1 + 500)
+    bar = (min(left_edge, gate_x - 135), max(left_edge + (fingers - 1) * pitch + length, gate_x + 135))
+    drawing.box(POLY, bar[0], y1 + 170, bar[1], y1 + 500)
+    if not contact:
+        return terminals, right, y1 + 500, bar
     drawing.square(LICON, gate_x, gate_y, 85)
     drawing.square(NPC, gate_x, gate_y, 185)
     drawing.box(LI, gate_x - 85, gate_y - 185, gate_x + 85, gate_y + 185)
@@ -252,7 +255,7 @@ def draw_device(drawing, device, nets, x0):
     drawing.box(MET1, gate_x - 130, gate_y - 170, gate_x + 130, gate_y + 170)
     drawing.square(VIA1, gate_x, gate_y, 75)
     terminals.append(Terminal(gate_x, gate_y, gate))
-    return terminals, right, gate_y + 170
+    return terminals, right, gate_y + 170, bar
 
 
 def draw_rail(drawing, model, x0, x1):
@@ -269,20 +272,41 @@ def draw_rail(drawing, model, x0, x1):
     drawing.box(MET1, x0, 60, x1, 350)
 
 
-def draw_section(drawing, group, nets, x_feed):
+def gate_runs(group, nets):
+    """Neighbouring MOS capacitors of one size and one gate net share one poly bar and one gate contact."""
+    runs = []
+    for device in group:
+        net = nets[device.name]
+        key = (device.w, device.l, net[device.nets[1]]) if net[device.nets[0]] == net[device.nets[2]] else None
+        if runs and key and runs[-1][0] == key:
+            runs[-1][1].append(device)
+        else:
+            runs.append((key, [device]))
+    return [members for _, members in runs]
+
+
+def draw_section(drawing, group, nets, x_feed, contact_right):
     """A tap rail, a feed from it to the channel, and the devices of one model; returns terminals and right end."""
     model = group[0].model
+    nets = {device.name: nets[device.name] if device.name != "dummy" else {net: net for net in device.nets}
+            for device in group}
     terminals = [Terminal(x_feed, 205, supply(model))]
     drawing.square(VIA1, x_feed, 205, 75)
     x, tops, diff_top = x_feed + 2 * COLUMN, [], 0
     first = x
-    for device in group:
-        found, right, top = draw_device(drawing, device, nets[device.name] if device.name != "dummy" else
-                                        {net: net for net in device.nets}, x)
-        terminals += found
-        tops.append(top)
-        diff_top = max(diff_top, DIFF_BOTTOM + nm(device.w))
-        last, x = right, right + 2 * COLUMN
+    for run in gate_runs(group, nets):
+        bars = []
+        for index, device in enumerate(run):
+            contact = index == (len(run) - 1 if contact_right else 0)
+            found, right, top, bar = draw_device(drawing, device, nets[device.name], x, contact)
+            terminals += found
+            tops.append(top)
+            bars.append(bar)
+            diff_top = max(diff_top, DIFF_BOTTOM + nm(device.w))
+            last, x = right, right + 2 * COLUMN
+        bar_bottom = DIFF_BOTTOM + nm(run[0].w)
+        for (_, end), (start, _) in zip(bars, bars[1:]):
+            drawing.box(POLY, end, bar_bottom + 170, start, bar_bottom + 500)
     draw_rail(drawing, model, x_feed - 300, last + 300)
 
     # Implants and wells
@@ -324,12 +348,12 @@ def assign_tracks(spans):
     return tracks
 
 
-def draw_part(drawing, name, groups, nets):
+def draw_part(drawing, name, groups, nets, contact_right):
     """A row of one slice in its own cell, from x = 0; returns its cell, terminals, width and top."""
     part = drawing.part(name)
     terminals, x, tops = [], 2 * COLUMN, []
     for group in groups:
-        found, last, top = draw_section(drawing, group, nets, x)
+        found, last, top = draw_section(drawing, group, nets, x, contact_right)
         terminals += found
         tops.append(top)
         x = last + SECTION_GAP
@@ -357,7 +381,7 @@ def main():
             if number:
                 placed = [list(reversed(group)) for group in reversed(placed)]
             if placed:
-                parts.append((number, row, *draw_part(drawing, f"{name}_row{row}", placed, nets)))
+                parts.append((number, row, *draw_part(drawing, f"{name}_row{row}", placed, nets, number == 0)))
     caps = []               # (device, top net, bottom net, slice number)
     for number, (name, ports) in enumerate(slices.items()):
         for device in devices:
@@ -381,7 +405,7 @@ def main():
     for net in sorted((net for net, used in channels.items() if len(used) > 1 and net != SHIELD),
                       key=lambda net: spine_order(net, slices)):
         if net in guarded:
-            spines += [SHIELD] * (not spines or spines[-1] != SHIELD) + [net, SHIELD]
+            spines += [SHIELD] * (not spines or spines[-1] != SHIELD) + [None, net, None, SHIELD]
         else:
             spines.append(net)
     spines += [SHIELD] * (SHIELD not in spines)
@@ -389,7 +413,8 @@ def main():
     left_width = max(width for number, _, _, _, width, _ in parts if number == 0)
     spine_x = {}
     for index, net in enumerate(spines):
-        spine_x.setdefault(net, []).append(left_width + 2 * COLUMN + index * COLUMN)
+        if net:
+            spine_x.setdefault(net, []).append(left_width + 2 * COLUMN + index * COLUMN)
     right_start = left_width + (len(spines) + 3) * COLUMN
 
     # PLACEMENT
@@ -434,7 +459,9 @@ def main():
         tracks.update({net: [index + 2 * len(stack) + 1] for net, index in assign_tracks(plain).items()})
         shielded = [spans[row][net] for net in stack + [SHIELD]]
         spans[row][SHIELD] = (min(left for left, _ in shielded), max(right for _, right in shielded))
-        centres.append({net: [channel + TRACK_WIDTH // 2 + index * TRACK_PITCH for index in indices]
+        guard_top = channel + TRACK_WIDTH // 2 + 2 * len(stack) * GUARD_PITCH
+        centres.append({net: [channel + TRACK_WIDTH // 2 + index * GUARD_PITCH if index <= 2 * len(stack) else
+                              guard_top + (index - 2 * len(stack)) * TRACK_PITCH for index in indices]
                         for net, indices in tracks.items()})
         drawing.cell = drawing.top
         for net, (left, right) in spans[row].items():
@@ -444,7 +471,7 @@ def main():
             drawing.box(MET2, x - 140, y + via_y - 160, x + 140, max(centres[row][net]) + 185)
             for middle in centres[row][net]:
                 drawing.square(VIA2, x, middle, 100)
-        channel_tops.append(channel + (max(index for indices in tracks.values() for index in indices) + 1) * TRACK_PITCH)
+        channel_tops.append(max(middle for places in centres[row].values() for middle in places) + TRACK_PITCH)
         y = channel_tops[-1] + 600
     for net, places in spine_x.items():
         heights = [middle for row in sorted(channels[net]) for middle in centres[row][net]]
