@@ -44,7 +44,6 @@ TRACK_WIDTH = 330
 TRACK_PITCH = 660
 GUARD_PITCH = 990           # guarded tracks and their shields, to keep their capacitance down
 SECTION_GAP = 5 * COLUMN    # keeps wells and implants of unlike sections apart
-SLICE_GAP = 4 * COLUMN
 CAP_CLEARANCE = 1500        # capm.2b: 1.2 um from the bottom plate to other met3
 
 # PLACEMENT ORDER
@@ -426,10 +425,14 @@ def main():
     for number, row, part, terminals, width, _ in parts:
         for terminal in terminals:
             columns[row].append((terminal.x + offsets[number, row], terminal.y, terminal.net))
-    cap_sites = []
-    for index, (device, top_net, bottom_net, number) in enumerate(caps):
+    # Each capacitor is centred over its top plate's wires in the top row, then pushed right
+    # until its bottom plate clears the one before by capm.2b.
+    cap_sites, cap_end = [], None
+    for device, top_net, bottom_net, number in caps:
         near = [x for x, _, net in columns[top_row] if net == top_net] or spine_x.get(top_net, [0])
         cap_x = sum(near) // len(near) - nm(device.w) // 2
+        cap_x = max(cap_x, cap_end + 1500) if cap_end is not None else cap_x
+        cap_end = cap_x + nm(device.w) + 280
         cap_sites.append((cap_x, {top_net: cap_x + 140 + nm(device.w) - 400, bottom_net: cap_x + 400}))
     for row in range(len(layout_rows)):
         points = [(x, net) for x, _, net in columns[row]]
