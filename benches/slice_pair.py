@@ -15,6 +15,8 @@ HOLD_SHARE = 9.12               # MIM side in um, two slices' share of the 2 pF 
 TRIP = 0.8                      # CMP threshold in V, below the lowest supply's half rail
 
 # STROBE SCHEDULE (ns), half a clock period from the switch opening to the strobe
+# The drawn pair's drains carry about 50 fF of wiring each, so near its threshold it decides
+# 100 ns or more after the strobe, and CMP is read at the end of the strobe's half period.
 SWITCH_ON = 20
 SWITCH_OFF = 520
 STROBE = 1020
@@ -50,17 +52,16 @@ def connection(port):
         return port
     if port == "VSSA":
         return "0"
-    found = re.fullmatch(r"([AB])_(F\w+|TRIM\d|CMP)", port)
+    found = re.fullmatch(r"[AB]_(F\w+|TRIM\d|CMP)", port)
     if found:
-        side, name = found.groups()
+        name = found.group(1)
         if name == "FK":
             return "tap128"
         return "park" if name.startswith("F") else port
-    if port in ("SELK", "SELB0", "SELB1", "SELB2", "SELB3", "SELB4", "SELB5", "SELB6", "SELB7", "SELB8", "SELB9",
-                "SELB10", "SELB11", "SELB12", "SELB13", "SELB14", "SELB15", "SELCB"):
-        return "select_on"
     if port.startswith("SEL"):
-        return "select_off"
+        complement = re.fullmatch(r"SELB\d+|SEL[CK]B", port)
+        high = port == "SELK" or complement and port != "SELKB"
+        return "select_high" if high else "select_low"
     fail(f"no bench node for the port {port}")
 
 
@@ -86,10 +87,10 @@ def deck(header, netlist, corner, vdd):
              f"RPARK park_source park {TAP_RESISTANCE}",
              "",
              "* SELECT LINES, tap FK on",
-             f"VON select_on_drive 0 {vdd}",
-             "RON select_on_drive select_on 500",
-             "VOFF select_off_drive 0 0",
-             "ROFF select_off_drive select_off 500",
+             f"VHIGH select_high_drive 0 {vdd}",
+             "RHIGH select_high_drive select_high 500",
+             "VLOW select_low_drive 0 0",
+             "RLOW select_low_drive select_low 500",
              "",
              "* HOLD through copies of the sampler's switches",
              f"VIN vin_source 0 dc {TAP_LEVEL}",
