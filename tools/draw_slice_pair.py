@@ -1,0 +1,511 @@
+#!/usr/bin/env python3
+import dataclasses
+import pathlib
+import re
+
+import klayout.db as db
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CORE_NETLIST = ROOT / "analog/slice_core.spice"
+PAIR_NETLIST = ROOT / "analog/slice_pair.spice"
+OUTPUT = ROOT / "build/gds/slice_pair.gds"
+
+# LAYERS
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+MET3_LABEL = (70, 5)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+LVTN = (125, 44)
+HVTP = (78, 44)
+
+THRESHOLD_LAYER = {"nfet_01v8_lvt": LVTN, "pfet_01v8_lvt": LVTN, "pfet_01v8_hvt": HVTP}
+
+# GRID (nm)
+COLUMN = 480                # pitch of the vertical met2 wires
+CONTACT_SIDE = 145          # contact column centre to diffusion edge
+RAIL_HEIGHT = 410           # substrate or well tap strip
+DIFF_BOTTOM = 700           # difftap.3 from the tap strip
+TRACK_WIDTH = 330
+TRACK_PITCH = 660
+GUARD_PITCH = 990           # guarded tracks and their shields, to keep their capacitance down
+SECTION_GAP = 5 * COLUMN    # keeps wells and implants of unlike sections apart
+CAP_CLEARANCE = 1500        # capm.2b: 1.2 um from the bottom plate to other met3
+
+# PLACEMENT ORDER
+# Rows of each slice, bottom up, each a list of (section of slice_core, device names) from the
+# left edge of slice A. Slice B is mirrored, so that both slices' tap switches face each other
+# across the spines and the shared select lines stay short. Devices that no entry takes, such as
+# those of a section added later, join the row of the comparator core.
+ALL = r".*"
+ROWS = [[("OFFSET TRIM", r"XCH\d+")],
+        [("TRIM INVERTERS", ALL), ("OFFSET TRIM", r"XCR\d+")],
+        [("OUTPUT LATCH", ALL), ("REGENERATION", ALL), ("PRECHARGE", ALL), ("STROBE PHASES", ALL),
+         ("TAIL", ALL), ("INPUT PAIR", r"XM[HR]\d+"), ("INPUT PAIR", ALL)],
+        [("TAP SWITCHES", ALL), ("REFERENCE ISOLATION", ALL)]]
+EXTRA_ROW = 2
+# Nets of slice_core that are shielded in the channels and spines, because a kick or an
+# unequal coupling on them is an offset.
+GUARDED = ["HOLD", "REF", "hold_drain", "ref_drain", "hold_out", "ref_out"]
+SHIELD = "VSSA"
+MATCHED = [("INPUT PAIR", r"XM[HR]\d+"), ("OFFSET TRIM", r"XCH\d+"), ("OFFSET TRIM", r"XCR\d+")]
+
+
+@dataclasses.dataclass
+class Device:
+    name: str
+    model: str
+    nets: list
+    w: float
+    l: float
+    m: int
+    section: str
+
+
+def nm(microns):
+    return int(round(microns * 200)) * 5
+
+
+def joined_lines(path):
+    text = re.sub(r"\n\+", " ", path.read_text())
+    return [line.split(" $ ")[0].rstrip() for line in text.splitlines()]
+
+
+def read_core():
+    ports, devices, section = [], [], ""
+    for line in joined_lines(CORE_NETLIST):
+        words = line.split()
+        if not words:
+            continue
+        if re.fullmatch(r"\* [A-Z][A-Z ]+", line.strip()):
+            section = line.strip()[2:]
+        elif words[0].lower() == ".subckt":
+            ports = words[2:]
+        elif words[0][0] in "Xx":
+            values = dict(word.lower().split("=") for word in words if "=" in word)
+            plain = [word for word in words[1:] if "=" not in word]
+            model = plain[-1].replace("sky130_fd_pr__", "")
+            devices.append(Device(words[0], model, plain[:-1], float(values["w"]), float(values["l"]),
+                                  int(float(values.get("m", 1))), section))
+    return ports, devices
+
+
+def read_pair(core_ports):
+    """{slice name: {slice_core net: pair net}} from the instances of slice_core."""
+    slices = {}
+    for line in joined_lines(PAIR_NETLIST):
+        words = line.split()
+        if words and words[0][0] in "Xx" and words[-1] == "slice_core":
+            slices[words[0][1:]] = dict(zip(core_ports, words[1:-1]))
+    return slices
+
+
+def supply(model):
+    return "VDDA" if model.startswith("pfet") else "VSSA"
+
+
+# DEVICE GROUPS
+
+def common_centroid(devices):
+    """The matched pair as A B B A: the sides are told apart by their gates."""
+    sides = {}
+    for device in devices:
+        sides.setdefault(device.nets[1], []).append(device)
+    if len(sides) != 2 or any(len(side) != 2 for side in sides.values()):
+        return devices
+    outer, inner = sides.values()
+    return [outer[0], inner[0], inner[1], outer[1]]
+
+
+def with_dummies(devices):
+    first = devices[0]
+    dummy = Device("dummy", first.model, [supply(first.model)] * 4, first.w, first.l, 1, first.section)
+    return [dummy, *devices, dummy]
+
+
+def rows(devices):
+    """For each row, lists of devices of one model in placement order; each list becomes a section."""
+    taken = set()
+    found = [[] for _ in ROWS]
+    for number, row in enumerate(ROWS):
+        for entry in row:
+            section, pattern = entry
+            chosen = [device for device in devices if device.section == section and device.name not in taken
+                      and re.fullmatch(pattern, device.name) and device.model.startswith(("nfet", "pfet"))]
+            taken.update(device.name for device in chosen)
+            for model in dict.fromkeys(device.model for device in chosen):
+                group = [device for device in chosen if device.model == model]
+                if entry in MATCHED:
+                    group = with_dummies(common_centroid(group) if section == "INPUT PAIR" else group)
+                found[number].append(group)
+
+    # Devices that no entry took
+    left = [device for device in devices if device.name not in taken and device.model.startswith(("nfet", "pfet"))]
+    for key in dict.fromkeys((device.section, device.model) for device in left):
+        found[EXTRA_ROW].append([device for device in left if (device.section, device.model) == key])
+    merged = [[] for _ in found]
+    for number, row in enumerate(found):
+        for group in row:
+            if merged[number] and merged[number][-1][0].model == group[0].model:
+                merged[number][-1] = merged[number][-1] + group
+            else:
+                merged[number].append(group)
+    return merged
+
+
+# DRAWING
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.cell = self.layout.create_cell("slice_pair")
+
+    def part(self, name):
+        """Later shapes go to a cell of their own, placed with place()."""
+        self.cell = self.layout.create_cell(name)
+        return self.cell
+
+    def place(self, part, x, y):
+        self.top.insert(db.CellInstArray(part.cell_index(), db.Trans(x, y)))
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.shapes(self.layout.layer(*layer)).insert(db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def square(self, layer, x, y, half):
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+    def label(self, text, x, y):
+        self.cell.shapes(self.layout.layer(*MET3_LABEL)).insert(db.Text(text, db.Trans(db.Point(x, y))))
+
+
+@dataclasses.dataclass
+class Terminal:
+    x: int
+    y: int                  # via1 centre, where the met2 wire starts
+    net: str
+
+
+def contact_column(drawing, x, y0, y1):
+    """Licons, li, mcons and met1 over a source or drain; returns the via1 centre."""
+    count = max(1, (y1 - y0 - 80 + 170) // 340)
+    first = (y0 + y1) // 2 - (count - 1) * 170
+    first -= first % 5
+    for index in range(count):
+        drawing.square(LICON, x, first + index * 340, 85)
+    li_bottom, li_top = first - 85 - 100, first + (count - 1) * 340 + 85 + 100
+    drawing.box(LI, x - 85, li_bottom, x + 85, li_top)
+    cuts = max(1, (li_top - li_bottom - 170) // 360 + 1)
+    low = (li_bottom + li_top) // 2 - (cuts - 1) * 180
+    low -= low % 5
+    for index in range(cuts):
+        drawing.square(MCON, x, low + index * 360, 85)
+    high = low + (cuts - 1) * 360
+    drawing.box(MET1, x - 130, min(low - 145, high - 240), x + 130, high + 160)
+    drawing.square(VIA1, x, high, 75)
+    return high
+
+
+def draw_device(drawing, device, nets, x0, contact=True):
+    """One device of m fingers with its first contact column at x0; returns its terminals, right end, top and gate bar."""
+    length, width = nm(device.l), nm(device.w)
+    pitch = 2 * COLUMN * -(-(length + 280) // (2 * COLUMN))
+    fingers = device.m
+    y0, y1 = DIFF_BOTTOM, DIFF_BOTTOM + width
+    drain, gate, source = (nets[net] for net in device.nets[:3])
+    right = x0 + fingers * pitch
+    drawing.box(DIFF, x0 - CONTACT_SIDE, y0, right + CONTACT_SIDE, y1)
+    drawing.box(PSDM if device.model.startswith("pfet") else NSDM, x0 - CONTACT_SIDE - 125, y0 - 125,
+                right + CONTACT_SIDE + 125, y1 + 125)
+    terminals = []
+    for index in range(fingers + 1):
+        x = x0 + index * pitch
+        terminals.append(Terminal(x, contact_column(drawing, x, y0, y1), drain if index % 2 else source))
+
+    # Gates and the poly bar that joins them
+    left_edge = x0 + pitch // 2 - length // 2
+    left_edge -= left_edge % 5
+    for index in range(fingers):
+        x = left_edge + index * pitch
+        drawing.box(POLY, x, y0 - 130, x + length, y1 + 170)
+    gate_x, gate_y = x0 + pitch // 2, y1 + 335
+    bar = (min(left_edge, gate_x - 135), max(left_edge + (fingers - 1) * pitch + length, gate_x + 135))
+    drawing.box(POLY, bar[0], y1 + 170, bar[1], y1 + 500)
+    if not contact:
+        return terminals, right, y1 + 500, bar
+    drawing.square(LICON, gate_x, gate_y, 85)
+    drawing.square(NPC, gate_x, gate_y, 185)
+    drawing.box(LI, gate_x - 85, gate_y - 185, gate_x + 85, gate_y + 185)
+    drawing.square(MCON, gate_x, gate_y, 85)
+    drawing.box(MET1, gate_x - 130, gate_y - 170, gate_x + 130, gate_y + 170)
+    drawing.square(VIA1, gate_x, gate_y, 75)
+    terminals.append(Terminal(gate_x, gate_y, gate))
+    return terminals, right, gate_y + 170, bar
+
+
+def draw_rail(drawing, model, x0, x1):
+    """Substrate tap under an nfet section, well tap under a pfet section, with met1 along it."""
+    drawing.box(TAP, x0, 0, x1, RAIL_HEIGHT)
+    drawing.box(NSDM if model.startswith("pfet") else PSDM, x0 - 125, -125, x1 + 125, DIFF_BOTTOM - 125)
+    first, last = x0 + 120, x1 - 120 - 170
+    count = (last - first) // 360 + 1
+    for index in range(count):
+        x = first + index * 360
+        drawing.box(LICON, x, 120, x + 170, 290)
+        drawing.box(MCON, x, 120, x + 170, 290)
+    drawing.box(LI, first - 80, 40, first + (count - 1) * 360 + 250, 370)
+    drawing.box(MET1, x0, 60, x1, 350)
+
+
+def gate_runs(group, nets):
+    """Neighbouring MOS capacitors of one size and one gate net share one poly bar and one gate contact."""
+    runs = []
+    for device in group:
+        net = nets[device.name]
+        key = (device.w, device.l, net[device.nets[1]]) if net[device.nets[0]] == net[device.nets[2]] else None
+        if runs and key and runs[-1][0] == key:
+            runs[-1][1].append(device)
+        else:
+            runs.append((key, [device]))
+    return [members for _, members in runs]
+
+
+def draw_section(drawing, group, nets, x_feed, contact_right):
+    """A tap rail, a feed from it to the channel, and the devices of one model; returns terminals and right end."""
+    model = group[0].model
+    nets = {device.name: nets[device.name] if device.name != "dummy" else {net: net for net in device.nets}
+            for device in group}
+    terminals = [Terminal(x_feed, 205, supply(model))]
+    drawing.square(VIA1, x_feed, 205, 75)
+    x, tops, diff_top = x_feed + 2 * COLUMN, [], 0
+    first = x
+    for run in gate_runs(group, nets):
+        bars = []
+        for index, device in enumerate(run):
+            contact = index == (len(run) - 1 if contact_right else 0)
+            found, right, top, bar = draw_device(drawing, device, nets[device.name], x, contact)
+            terminals += found
+            tops.append(top)
+            bars.append(bar)
+            diff_top = max(diff_top, DIFF_BOTTOM + nm(device.w))
+            last, x = right, right + 2 * COLUMN
+        bar_bottom = DIFF_BOTTOM + nm(run[0].w)
+        for (_, end), (start, _) in zip(bars, bars[1:]):
+            drawing.box(POLY, end, bar_bottom + 170, start, bar_bottom + 500)
+    draw_rail(drawing, model, x_feed - 300, last + 300)
+
+    # Implants and wells
+    left, right = first - CONTACT_SIDE, last + CONTACT_SIDE
+    if model in THRESHOLD_LAYER:
+        drawing.box(THRESHOLD_LAYER[model], left - 180, DIFF_BOTTOM - 180, right + 180, diff_top + 180)
+    if model.startswith("pfet"):
+        drawing.box(NWELL, x_feed - 480, -180, last + 480, diff_top + 180)
+    return terminals, last, max(tops)
+
+
+def draw_capacitor(drawing, x0, y0, width, length):
+    """MIM capacitor with a strip of bottom plate below it for the bottom plate's via3; returns both via3 sites."""
+    capm_x0, capm_y0 = x0 + 140, y0 + 840
+    capm_x1, capm_y1 = capm_x0 + width, capm_y0 + length
+    drawing.box(MET3, x0, y0, capm_x1 + 140, capm_y1 + 140)
+    drawing.box(CAPM, capm_x0, capm_y0, capm_x1, capm_y1)
+    drawing.box(MET4, capm_x0 + 100, capm_y0 + 100, capm_x1 - 100, capm_y1 - 100)
+    for x in range(capm_x0 + 400, capm_x1 - 500, 800):
+        for y in range(capm_y0 + 400, capm_y1 - 500, 800):
+            drawing.box(VIA3, x, y, x + 200, y + 200)
+    bottom = (x0 + 400, y0 + 300)
+    drawing.square(VIA3, *bottom, 100)
+    drawing.box(MET4, bottom[0] - 165, bottom[1] - 165, bottom[0] + 165, bottom[1] + 165)
+    return {"top": (capm_x1 - 400, capm_y0 + 400), "bottom": bottom}
+
+
+def assign_tracks(spans):
+    """Left-edge channel assignment: nets whose spans are 300 nm apart share a track."""
+    ends, tracks = [], {}
+    for net, (left, right) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
+        for index, end in enumerate(ends):
+            if end + 300 <= left:
+                ends[index], tracks[net] = right, index
+                break
+        else:
+            tracks[net] = len(ends)
+            ends.append(right)
+    return tracks
+
+
+def draw_part(drawing, name, groups, nets, contact_right):
+    """A row of one slice in its own cell, from x = 0; returns its cell, terminals, width and top."""
+    part = drawing.part(name)
+    terminals, x, tops = [], 2 * COLUMN, []
+    for group in groups:
+        found, last, top = draw_section(drawing, group, nets, x, contact_right)
+        terminals += found
+        tops.append(top)
+        x = last + SECTION_GAP
+    return part, terminals, last + 2 * COLUMN, max(tops)
+
+
+def spine_order(net, slices):
+    """Slice A's spines on the left, the shared ones in the middle, slice B's on the right."""
+    owners = [number for number, name in enumerate(slices) if net.startswith(f"{name}_")]
+    return (2 * owners[0] if owners else 1, net)
+
+
+def main():
+    core_ports, devices = read_core()
+    slices = read_pair(core_ports)
+    pair_ports = next(line.split()[2:] for line in joined_lines(PAIR_NETLIST) if line.startswith(".subckt"))
+    drawing = Drawing()
+
+    # ROWS OF EACH SLICE
+    parts = []              # (slice number, row, cell, terminals, width, top)
+    layout_rows = rows(devices)
+    for number, (name, ports) in enumerate(slices.items()):
+        nets = {device.name: {net: ports.get(net, f"{name}_{net}") for net in device.nets} for device in devices}
+        for row, placed in enumerate(layout_rows):
+            if number:
+                placed = [list(reversed(group)) for group in reversed(placed)]
+            if placed:
+                parts.append((number, row, *draw_part(drawing, f"{name}_row{row}", placed, nets, number == 0)))
+    caps = []               # (device, top net, bottom net, slice number)
+    for number, (name, ports) in enumerate(slices.items()):
+        for device in devices:
+            if device.model.startswith("cap_mim"):
+                top_net, bottom_net = (ports.get(net, f"{name}_{net}") for net in device.nets[:2])
+                caps += [(device, top_net, bottom_net, number)] * device.m
+
+    # SPINES
+    # Every spine of a guarded net has a VSSA spine on either side.
+    top_row = len(layout_rows) - 1
+    guarded = [ports.get(net, f"{name}_{net}") for net in GUARDED for name, ports in slices.items()]
+    guarded = list(dict.fromkeys(guarded))
+    channels = {}
+    for number, row, _, terminals, _, _ in parts:
+        for terminal in terminals:
+            channels.setdefault(terminal.net, set()).add(row)
+    for _, top_net, bottom_net, _ in caps:
+        for net in (top_net, bottom_net):
+            channels.setdefault(net, set()).add(top_row)
+    spines = []
+    for net in sorted((net for net, used in channels.items() if len(used) > 1 and net != SHIELD),
+                      key=lambda net: spine_order(net, slices)):
+        if net in guarded:
+            spines += [SHIELD] * (not spines or spines[-1] != SHIELD) + [None, net, None, SHIELD]
+        else:
+            spines.append(net)
+    spines += [SHIELD] * (SHIELD not in spines)
+    channels[SHIELD] = set(range(len(layout_rows)))
+    left_width = max(width for number, _, _, _, width, _ in parts if number == 0)
+    spine_x = {}
+    for index, net in enumerate(spines):
+        if net:
+            spine_x.setdefault(net, []).append(left_width + 2 * COLUMN + index * COLUMN)
+    right_start = left_width + (len(spines) + 3) * COLUMN
+
+    # PLACEMENT
+    offsets = {}
+    for number, row, part, terminals, width, _ in parts:
+        offsets[number, row] = left_width - width if number == 0 else right_start
+    spans = [{} for _ in layout_rows]
+    columns = [[] for _ in layout_rows]     # (x, y of via1, net) in the row's own y
+    for number, row, part, terminals, width, _ in parts:
+        for terminal in terminals:
+            columns[row].append((terminal.x + offsets[number, row], terminal.y, terminal.net))
+    # Each capacitor is centred over its top plate's wires in the top row, then pushed right
+    # until its bottom plate clears the one before by capm.2b.
+    cap_sites, cap_end = [], None
+    for device, top_net, bottom_net, number in caps:
+        near = [x for x, _, net in columns[top_row] if net == top_net] or spine_x.get(top_net, [0])
+        cap_x = sum(near) // len(near) - nm(device.w) // 2
+        cap_x = max(cap_x, cap_end + 1500) if cap_end is not None else cap_x
+        cap_end = cap_x + nm(device.w) + 280
+        cap_sites.append((cap_x, {top_net: cap_x + 140 + nm(device.w) - 400, bottom_net: cap_x + 400}))
+    for row in range(len(layout_rows)):
+        points = [(x, net) for x, _, net in columns[row]]
+        points += [(x, net) for net, places in spine_x.items() if row in channels[net] for x in places]
+        if row == top_row:
+            points += [(x, net) for _, drops in cap_sites for net, x in drops.items()]
+        for x, net in points:
+            left, right = spans[row].get(net, (x, x))
+            spans[row][net] = (min(left, x), max(right, x))
+        spans[row] = {net: (left - 190, max(right + 190, left - 190 + 800)) for net, (left, right) in spans[row].items()}
+
+    # CHANNELS
+    # Each guarded net has a track of its own between two VSSA tracks, which every VSSA wire of
+    # the channel joins, at the foot of the channel, so that its wires run short beside others.
+    # The plain nets share the tracks above by the left-edge rule.
+    y, centres, channel_tops = 0, [], []
+    for row in range(len(layout_rows)):
+        height = max(top for _, placed_row, _, _, _, top in parts if placed_row == row)
+        for number, placed_row, part, _, _, _ in parts:
+            if placed_row == row:
+                drawing.place(part, offsets[number, row], y)
+        channel = y + height + 800
+        stack = [net for net in guarded if net in spans[row]]
+        tracks = {SHIELD: [2 * index for index in range(len(stack) + 1)]}
+        tracks.update({net: [2 * index + 1] for index, net in enumerate(stack)})
+        plain = {net: span for net, span in spans[row].items() if net not in guarded and net != SHIELD}
+        tracks.update({net: [index + 2 * len(stack) + 1] for net, index in assign_tracks(plain).items()})
+        shielded = [spans[row][net] for net in stack + [SHIELD]]
+        spans[row][SHIELD] = (min(left for left, _ in shielded), max(right for _, right in shielded))
+        guard_top = channel + TRACK_WIDTH // 2 + 2 * len(stack) * GUARD_PITCH
+        centres.append({net: [channel + TRACK_WIDTH // 2 + index * GUARD_PITCH if index <= 2 * len(stack) else
+                              guard_top + (index - 2 * len(stack)) * TRACK_PITCH for index in indices]
+                        for net, indices in tracks.items()})
+        drawing.cell = drawing.top
+        for net, (left, right) in spans[row].items():
+            for middle in centres[row][net]:
+                drawing.box(MET3, left, middle - TRACK_WIDTH // 2, right, middle + TRACK_WIDTH // 2)
+        for x, via_y, net in columns[row]:
+            drawing.box(MET2, x - 140, y + via_y - 160, x + 140, max(centres[row][net]) + 185)
+            for middle in centres[row][net]:
+                drawing.square(VIA2, x, middle, 100)
+        channel_tops.append(max(middle for places in centres[row].values() for middle in places) + TRACK_PITCH)
+        y = channel_tops[-1] + 600
+    for net, places in spine_x.items():
+        heights = [middle for row in sorted(channels[net]) for middle in centres[row][net]]
+        for x in places:
+            drawing.box(MET2, x - 140, min(heights) - 185, x + 140, max(heights) + 185)
+            for middle in heights:
+                drawing.square(VIA2, x, middle, 100)
+
+    # REFERENCE CAPACITORS
+    cap_bottom = channel_tops[-1] + CAP_CLEARANCE
+    for (device, *_), (cap_x, drops) in zip(caps, cap_sites):
+        sites = draw_capacitor(drawing, cap_x, cap_bottom, nm(device.w), nm(device.l))
+        for (net, drop), (_, site_y) in zip(drops.items(), (sites["top"], sites["bottom"])):
+            middle = max(centres[top_row][net])
+            drawing.square(VIA3, drop, middle, 100)
+            drawing.box(MET4, drop - 165, middle - 165, drop + 165, site_y + 165)
+
+    # PORT LABELS
+    for port in pair_ports:
+        row = min(channels[port])
+        left, right = spans[row][port]
+        drawing.label(port, (left + right) // 2, centres[row][port][0])
+
+    drawing.top.flatten(True)
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    drawing.layout.write(str(OUTPUT))
+    box = drawing.top.dbbox()
+    tracks = ", ".join(str(len({middle for places in centre.values() for middle in places})) for centre in centres)
+    print(f"wrote {OUTPUT.relative_to(ROOT)}: {box.width():.1f} x {box.height():.1f} um, "
+          f"{len(spines)} spines, tracks in the channels {tracks}")
+
+
+if __name__ == "__main__":
+    main()
