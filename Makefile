@@ -58,10 +58,10 @@ test:
 convert: cosim
 	signoff sim signoff/sirocco.toml convert --corner tt --samples 0
 
-signoff: cosim
+signoff: cosim layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config -j $(SIGNOFF_JOBS) || exit 1; done
 
-check: cosim test signoff
+check: cosim layout test signoff
 
 # HOUSEKEEPING
 

@@ -5,6 +5,7 @@ Sampler hold droop from sampling to the fine decision, loaded by the converter
 .include $ROOT/analog/drivers.spice
 .include $ROOT/analog/slice_core.spice
 .include $ROOT/analog/slice.spice
+.include $ROOT/analog/slice_pair.spice
 .include $ROOT/analog/bank.spice
 .include $ROOT/analog/core.spice
 
