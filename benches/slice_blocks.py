@@ -9,8 +9,6 @@ import sys
 SLICES = 23
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SLICE_WRAPPER = os.path.join(ROOT, "analog", "slice.spice")
-# ngspice keeps the first definition of a subcircuit, so the signoff netlist's sampler
-# wins over this one once the bench's cells list it.
 LEVEL_MID = 1.1
 LEVEL_LOW = 0.7
 LEVEL_HIGH = 1.5
@@ -243,22 +241,31 @@ def calibration():
     return lines
 
 
-def driver(decks):
+def driver(decks, body, fields):
+    """One ngspice run that sources each slice deck in turn and echoes its fields."""
     names = ["cmpval", "decision", "errors", "bitval", "center", "halfwidth", "steps", "low",
-             "high", "low_held", "high_held", "count", "mid", "target", "held", "hold_level", "pedestal",
-             "edge",
-             "code", "trial"] + FIELDS[:-1]
+             "high", "low_held", "high_held", "count", "mid", "target", "held", "hold_level",
+             "pedestal", "edge", "code", "trial"] + [field for field in fields if field != "errors"]
     lines = ["* slice_blocks driver", ".control", "set noaskquit"]
     # every vector is made before the first analysis so that it lives in the const plot
-    lines += [f"let {name} = 0" for name in names]
+    lines += [f"let {name} = 0" for name in dict.fromkeys(names)]
     lines.append("foreach deck " + " ".join(decks))
-    body = ["source $deck",
-            "save v(CMP) v(HOLD)",
-            "let errors = 0",
-            "let pedestal = 0"]
+    steps = ["source $deck",
+             "save v(CMP) v(HOLD)",
+             "let errors = 0",
+             "let pedestal = 0"]
+    steps += body
+    steps.append("echo RESULT $deck " + " ".join(f"$&{field}" for field in fields))
+    steps.append("remcirc")
+    lines += ["  " + line for line in steps]
+    lines += ["end", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def model_body():
     # offsets that are reported resolve to 0.05 mV, the end codes only feed the step and
     # range and resolve to 0.4 mV
-    body += set_code("64")
+    body = set_code("64")
     body += search("raw", LEVEL_MID, "0", "0.0256", 9)
     body += set_code("0")
     body += search("mid0", LEVEL_MID, "raw - 0.032", "0.0256", 7)
@@ -273,11 +280,60 @@ def driver(decks):
     body += search("trim_mid", LEVEL_MID, "0", "0.0016", 6)
     body += search("trim_low", LEVEL_LOW, "0", "0.0032", 7)
     body += search("trim_high", LEVEL_HIGH, "0", "0.0032", 7)
-    body.append("echo RESULT $deck " + " ".join(f"$&{field}" for field in FIELDS))
-    body.append("remcirc")
-    lines += ["  " + line for line in body]
-    lines += ["end", "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return body
+
+
+def run_slices(name, body, fields):
+    """Run body on the 23 seeded slices and return their fields, slice by slice."""
+    header, netlist, workdir, corner = environment()
+    os.makedirs(workdir, exist_ok=True)
+    netlist = os.path.abspath(netlist)
+    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+
+    decks = []
+    for index, path in enumerate(seeded_headers(header, workdir)):
+        deck = f"slice_{index:02d}.cir"
+        with open(os.path.join(workdir, deck), "w") as handle:
+            handle.write(slice_deck(index, path, netlist, corner))
+        decks.append(deck)
+    with open(os.path.join(workdir, f"{name}.sp"), "w") as handle:
+        handle.write(driver(decks, body, fields))
+
+    log_path = os.path.join(workdir, f"{name}.log")
+    with open(log_path, "w") as log:
+        run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir,
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        log.write(run.stdout)
+    if run.returncode != 0:
+        fail(f"ngspice exited with {run.returncode}, see {log_path}")
+
+    rows = {}
+    for line in run.stdout.splitlines():
+        parts = line.split()
+        if len(parts) == len(fields) + 2 and parts[0] == "RESULT":
+            try:
+                values = [float(value) for value in parts[2:]]
+            except ValueError:
+                continue
+            if all(math.isfinite(value) for value in values):
+                rows[parts[1]] = dict(zip(fields, values))
+    missing = [deck for deck in decks if deck not in rows]
+    if missing:
+        fail(f"no result for {', '.join(missing)}, see {log_path}")
+    failed = [deck for deck in decks if rows[deck]["errors"] > 0]
+    if failed:
+        fail(f"unmeasured strobe or offset outside +-102 mV in {', '.join(failed)}, see {log_path}")
+
+    ordered = [rows[deck] for deck in decks]
+    with open(os.path.join(workdir, f"{name}.csv"), "w") as table:
+        names = [field for field in fields if field != "errors"]
+        table.write("slice," + ",".join(names) + "\n")
+        for index, row in enumerate(ordered):
+            values = [f"{int(round(row[field]))}" if field == "code" else f"{row[field] * 1e3:.3f}"
+                      for field in names]
+            table.write(f"{index}," + ",".join(values) + "\n")
+    return ordered
 
 
 # FIGURES
@@ -302,55 +358,7 @@ def figures(rows):
 
 
 def main():
-    header, netlist, workdir, corner = environment()
-    os.makedirs(workdir, exist_ok=True)
-    netlist = os.path.abspath(netlist)
-    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-
-    decks = []
-    for index, path in enumerate(seeded_headers(header, workdir)):
-        name = f"slice_{index:02d}.cir"
-        with open(os.path.join(workdir, name), "w") as handle:
-            handle.write(slice_deck(index, path, netlist, corner))
-        decks.append(name)
-    with open(os.path.join(workdir, "slice_blocks.sp"), "w") as handle:
-        handle.write(driver(decks))
-
-    log_path = os.path.join(workdir, "slice_blocks.log")
-    with open(log_path, "w") as log:
-        run = subprocess.run(["ngspice", "-b", "slice_blocks.sp"], cwd=workdir,
-                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        log.write(run.stdout)
-    if run.returncode != 0:
-        fail(f"ngspice exited with {run.returncode}, see {log_path}")
-
-    rows = {}
-    for line in run.stdout.splitlines():
-        parts = line.split()
-        if len(parts) == len(FIELDS) + 2 and parts[0] == "RESULT":
-            try:
-                values = [float(value) for value in parts[2:]]
-            except ValueError:
-                continue
-            if all(math.isfinite(value) for value in values):
-                rows[parts[1]] = dict(zip(FIELDS, values))
-    missing = [deck for deck in decks if deck not in rows]
-    if missing:
-        fail(f"no result for {', '.join(missing)}, see {log_path}")
-    failed = [deck for deck in decks if rows[deck]["errors"] > 0]
-    if failed:
-        fail(f"unmeasured strobe or offset outside +-102 mV in {', '.join(failed)}, see {log_path}")
-
-    ordered = [rows[deck] for deck in decks]
-    with open(os.path.join(workdir, "slice_blocks.csv"), "w") as table:
-        table.write("slice," + ",".join(FIELDS[:-1]) + "\n")
-        for index, row in enumerate(ordered):
-            values = [f"{row[field] * 1e3:.3f}" if field != "code" else f"{int(round(row[field]))}"
-                      for field in FIELDS[:-1]]
-            table.write(f"{index}," + ",".join(values) + "\n")
-
-    for name, value in figures(ordered):
+    for name, value in figures(run_slices("slice_blocks", model_body(), FIELDS)):
         print(f"{name} = {value}" if name == "trim_sat" else f"{name} = {value:.3f}")
 
 
