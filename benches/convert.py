@@ -134,7 +134,7 @@ set wr_vecnames
 option numdgt=9
 tran 2n {STOP:.3f}u 0 50n
 wrdata waves.txt {saves}
-rusage totcputime
+rusage all
 quit
 .endc
 .end
