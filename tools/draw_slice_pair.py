@@ -45,6 +45,8 @@ TRACK_PITCH = 660
 GUARD_PITCH = 990           # guarded tracks and their shields, to keep their capacitance down
 SECTION_GAP = 5 * COLUMN    # keeps wells and implants of unlike sections apart
 CAP_CLEARANCE = 1500        # capm.2b: 1.2 um from the bottom plate to other met3
+BAND = 1700                 # shielded li band between a row and its channel
+SPINE_RESERVE = 4 * COLUMN  # room for a shielded spine at either side of the spines
 
 # PLACEMENT ORDER
 # Rows of each slice, bottom up, each a list of (section of slice_core, device names) from the
@@ -61,6 +63,10 @@ EXTRA_ROW = 2
 # Nets of slice_core that are shielded in the channels and spines, because a kick or an
 # unequal coupling on them is an offset.
 GUARDED = ["HOLD", "REF", "hold_drain", "ref_drain", "hold_out", "ref_out"]
+# REF floats on about 95 fF during the strobe, so a fraction of a fF from any moving net is an
+# offset. It runs on li under a grounded met1 roof above its rows, and on met1 under a met2 roof
+# in a spine of its own, so that no other wire crosses or runs beside it.
+BANDED = "REF"
 SHIELD = "VSSA"
 MATCHED = [("INPUT PAIR", r"XM[HR]\d+"), ("OFFSET TRIM", r"XCH\d+"), ("OFFSET TRIM", r"XCR\d+")]
 
@@ -196,12 +202,13 @@ class Drawing:
 @dataclasses.dataclass
 class Terminal:
     x: int
-    y: int                  # via1 centre, where the met2 wire starts
+    y: int                  # via1 centre, where the met2 wire starts, or the li top of a bare contact
     net: str
+    bare: bool = False      # li only, for a banded net
 
 
-def contact_column(drawing, x, y0, y1):
-    """Licons, li, mcons and met1 over a source or drain; returns the via1 centre."""
+def contact_column(drawing, x, y0, y1, bare=False):
+    """Licons, li, mcons and met1 over a source or drain; returns the via1 centre, or the li top if bare."""
     count = max(1, (y1 - y0 - 80 + 170) // 340)
     first = (y0 + y1) // 2 - (count - 1) * 170
     first -= first % 5
@@ -209,6 +216,8 @@ def contact_column(drawing, x, y0, y1):
         drawing.square(LICON, x, first + index * 340, 85)
     li_bottom, li_top = first - 85 - 100, first + (count - 1) * 340 + 85 + 100
     drawing.box(LI, x - 85, li_bottom, x + 85, li_top)
+    if bare:
+        return li_top
     cuts = max(1, (li_top - li_bottom - 170) // 360 + 1)
     low = (li_bottom + li_top) // 2 - (cuts - 1) * 180
     low -= low % 5
@@ -220,13 +229,15 @@ def contact_column(drawing, x, y0, y1):
     return high
 
 
-def draw_device(drawing, device, nets, x0, contact=True):
+def draw_device(drawing, device, nets, x0, contact=True, banded=()):
     """One device of m fingers with its first contact column at x0; returns its terminals, right end, top and gate bar."""
     length, width = nm(device.l), nm(device.w)
     pitch = 2 * COLUMN * -(-(length + 280) // (2 * COLUMN))
     fingers = device.m
     y0, y1 = DIFF_BOTTOM, DIFF_BOTTOM + width
     drain, gate, source = (nets[net] for net in device.nets[:3])
+    if {drain, gate, source} & set(banded):
+        pitch += 4 * COLUMN     # keeps the contacts of a banded net's device away from its gate
     right = x0 + fingers * pitch
     drawing.box(DIFF, x0 - CONTACT_SIDE, y0, right + CONTACT_SIDE, y1)
     drawing.box(PSDM if device.model.startswith("pfet") else NSDM, x0 - CONTACT_SIDE - 125, y0 - 125,
@@ -234,7 +245,8 @@ def draw_device(drawing, device, nets, x0, contact=True):
     terminals = []
     for index in range(fingers + 1):
         x = x0 + index * pitch
-        terminals.append(Terminal(x, contact_column(drawing, x, y0, y1), drain if index % 2 else source))
+        net = drain if index % 2 else source
+        terminals.append(Terminal(x, contact_column(drawing, x, y0, y1, net in banded), net, net in banded))
 
     # Gates and the poly bar that joins them
     left_edge = x0 + pitch // 2 - length // 2
@@ -250,6 +262,9 @@ def draw_device(drawing, device, nets, x0, contact=True):
     drawing.square(LICON, gate_x, gate_y, 85)
     drawing.square(NPC, gate_x, gate_y, 185)
     drawing.box(LI, gate_x - 85, gate_y - 185, gate_x + 85, gate_y + 185)
+    if gate in banded:
+        terminals.append(Terminal(gate_x, gate_y + 185, gate, True))
+        return terminals, right, gate_y + 170, bar
     drawing.square(MCON, gate_x, gate_y, 85)
     drawing.box(MET1, gate_x - 130, gate_y - 170, gate_x + 130, gate_y + 170)
     drawing.square(VIA1, gate_x, gate_y, 75)
@@ -284,7 +299,7 @@ def gate_runs(group, nets):
     return [members for _, members in runs]
 
 
-def draw_section(drawing, group, nets, x_feed, contact_right):
+def draw_section(drawing, group, nets, x_feed, contact_right, banded):
     """A tap rail, a feed from it to the channel, and the devices of one model; returns terminals and right end."""
     model = group[0].model
     nets = {device.name: nets[device.name] if device.name != "dummy" else {net: net for net in device.nets}
@@ -297,7 +312,7 @@ def draw_section(drawing, group, nets, x_feed, contact_right):
         bars = []
         for index, device in enumerate(run):
             contact = index == (len(run) - 1 if contact_right else 0)
-            found, right, top, bar = draw_device(drawing, device, nets[device.name], x, contact)
+            found, right, top, bar = draw_device(drawing, device, nets[device.name], x, contact, banded)
             terminals += found
             tops.append(top)
             bars.append(bar)
@@ -333,6 +348,62 @@ def draw_capacitor(drawing, x0, y0, width, length):
     return {"top": (capm_x1 - 400, capm_y0 + 400), "bottom": bottom}
 
 
+def draw_band(drawing, stubs, band_x, row_y, base):
+    """Li tracks from the banded terminals of a row to their spines, between grounded li and under
+    a grounded met1 roof, from base (the top of the row) up; returns base."""
+    for number, spine in enumerate(band_x):
+        places = [x for x, _, owner in stubs if owner == number]
+        if not places:
+            continue
+        toward = 1 if spine > max(places) else -1
+        far = (min(places) - 700) if toward > 0 else (max(places) + 700)
+        near = spine - toward * 440
+        drawing.box(MET1, far, base + 140, near, base + 1560)
+        drawing.box(LI, far, base + 700, spine + toward * 85, base + 1000)
+        drawing.square(MCON, spine, base + 850, 85)
+
+        # Grounded li on either side, the lower one open where the stubs pass
+        edge = spine - toward * 600
+        drawing.box(LI, far, base + 1170, edge, base + 1500)
+        gaps = sorted(places)
+        lows, start = [], min(far, edge)
+        for x in gaps:
+            lows.append((start, x - 255))
+            start = x + 255
+        lows.append((start, max(far, edge)))
+        for low, high in lows:
+            if high - low < 400:
+                continue
+            drawing.box(LI, low, base + 200, high, base + 530)
+            for x in range(low + 200, high - 199, 1000):
+                drawing.square(MCON, x, base + 365, 85)
+        for x in range(min(far, edge) + 200, max(far, edge) - 199, 1000):
+            drawing.square(MCON, x, base + 1335, 85)
+
+    for x, top, _ in stubs:
+        drawing.box(LI, x - 85, row_y + top - 100, x + 85, base + 1000)
+    return base
+
+
+def draw_spine(drawing, x, base, pad_y, shields):
+    """A banded net on met1 from the lowest band up to a via stack at pad_y, between grounded met1
+    and under a grounded met2 roof that the VSSA tracks it passes under hold down."""
+    drawing.box(MET1, x - 150, base + 700, x + 150, pad_y + 165)
+    for side in (-1, 1):
+        drawing.box(MET1, x + side * 440, base + 140, x + side * 740, pad_y - 360)
+        for y in range(base + 400, pad_y - 600, 1500):
+            drawing.square(VIA1, x + side * 590, y, 75)
+    drawing.box(MET2, x - 800, base + 140, x + 800, pad_y - 360)
+    for middle in shields:
+        if base + 400 < middle < pad_y - 600:
+            drawing.square(VIA2, x, middle, 100)
+    drawing.square(VIA1, x, pad_y, 75)
+    drawing.square(MET2, x, pad_y, 190)
+    drawing.square(VIA2, x, pad_y, 100)
+    drawing.box(MET3, x - 250, pad_y - 250, x + 250, pad_y + 550)
+    drawing.square(VIA3, x, pad_y + 300, 100)
+
+
 def assign_tracks(spans):
     """Left-edge channel assignment: nets whose spans are 300 nm apart share a track."""
     ends, tracks = [], {}
@@ -347,12 +418,12 @@ def assign_tracks(spans):
     return tracks
 
 
-def draw_part(drawing, name, groups, nets, contact_right):
+def draw_part(drawing, name, groups, nets, contact_right, banded):
     """A row of one slice in its own cell, from x = 0; returns its cell, terminals, width and top."""
     part = drawing.part(name)
     terminals, x, tops = [], 2 * COLUMN, []
     for group in groups:
-        found, last, top = draw_section(drawing, group, nets, x, contact_right)
+        found, last, top = draw_section(drawing, group, nets, x, contact_right, banded)
         terminals += found
         tops.append(top)
         x = last + SECTION_GAP
@@ -373,6 +444,7 @@ def main():
 
     # ROWS OF EACH SLICE
     parts = []              # (slice number, row, cell, terminals, width, top)
+    band_nets = [ports.get(BANDED, f"{name}_{BANDED}") for name, ports in slices.items()]
     layout_rows = rows(devices)
     for number, (name, ports) in enumerate(slices.items()):
         nets = {device.name: {net: ports.get(net, f"{name}_{net}") for net in device.nets} for device in devices}
@@ -380,7 +452,8 @@ def main():
             if number:
                 placed = [list(reversed(group)) for group in reversed(placed)]
             if placed:
-                parts.append((number, row, *draw_part(drawing, f"{name}_row{row}", placed, nets, number == 0)))
+                parts.append((number, row, *draw_part(drawing, f"{name}_row{row}", placed, nets, number == 0,
+                                                      {band_nets[number]})))
     caps = []               # (device, top net, bottom net, slice number)
     for number, (name, ports) in enumerate(slices.items()):
         for device in devices:
@@ -396,10 +469,12 @@ def main():
     channels = {}
     for number, row, _, terminals, _, _ in parts:
         for terminal in terminals:
-            channels.setdefault(terminal.net, set()).add(row)
+            if not terminal.bare:
+                channels.setdefault(terminal.net, set()).add(row)
     for _, top_net, bottom_net, _ in caps:
         for net in (top_net, bottom_net):
-            channels.setdefault(net, set()).add(top_row)
+            if net not in band_nets:
+                channels.setdefault(net, set()).add(top_row)
     spines = []
     for net in sorted((net for net, used in channels.items() if len(used) > 1 and net != SHIELD),
                       key=lambda net: spine_order(net, slices)):
@@ -413,8 +488,9 @@ def main():
     spine_x = {}
     for index, net in enumerate(spines):
         if net:
-            spine_x.setdefault(net, []).append(left_width + 2 * COLUMN + index * COLUMN)
-    right_start = left_width + (len(spines) + 3) * COLUMN
+            spine_x.setdefault(net, []).append(left_width + SPINE_RESERVE + 2 * COLUMN + index * COLUMN)
+    right_start = left_width + (len(spines) + 3) * COLUMN + 2 * SPINE_RESERVE
+    band_x = [left_width + 3 * COLUMN, right_start - 3 * COLUMN]
 
     # PLACEMENT
     offsets = {}
@@ -422,15 +498,23 @@ def main():
         offsets[number, row] = left_width - width if number == 0 else right_start
     spans = [{} for _ in layout_rows]
     columns = [[] for _ in layout_rows]     # (x, y of via1, net) in the row's own y
+    stubs = [[] for _ in layout_rows]       # (x, li top, slice number) of the banded nets
     for number, row, part, terminals, width, _ in parts:
         for terminal in terminals:
-            columns[row].append((terminal.x + offsets[number, row], terminal.y, terminal.net))
+            if terminal.bare:
+                stubs[row].append((terminal.x + offsets[number, row], terminal.y, number))
+            else:
+                columns[row].append((terminal.x + offsets[number, row], terminal.y, terminal.net))
     # Each capacitor is centred over its top plate's wires in the top row, then pushed right
     # until its bottom plate clears the one before by capm.2b.
     cap_sites, cap_end = [], None
     for device, top_net, bottom_net, number in caps:
         near = [x for x, _, net in columns[top_row] if net == top_net] or spine_x.get(top_net, [0])
         cap_x = sum(near) // len(near) - nm(device.w) // 2
+        if top_net in band_nets:
+            cap_x = band_x[number] - nm(device.w) + 260
+            if cap_end is not None and cap_x < cap_end + 1500:
+                raise SystemExit(f"the capacitor on {top_net} overlaps the one before")
         cap_x = max(cap_x, cap_end + 1500) if cap_end is not None else cap_x
         cap_end = cap_x + nm(device.w) + 280
         cap_sites.append((cap_x, {top_net: cap_x + 140 + nm(device.w) - 400, bottom_net: cap_x + 400}))
@@ -438,7 +522,7 @@ def main():
         points = [(x, net) for x, _, net in columns[row]]
         points += [(x, net) for net, places in spine_x.items() if row in channels[net] for x in places]
         if row == top_row:
-            points += [(x, net) for _, drops in cap_sites for net, x in drops.items()]
+            points += [(x, net) for _, drops in cap_sites for net, x in drops.items() if net not in band_nets]
         for x, net in points:
             left, right = spans[row].get(net, (x, x))
             spans[row][net] = (min(left, x), max(right, x))
@@ -448,13 +532,16 @@ def main():
     # Each guarded net has a track of its own between two VSSA tracks, which every VSSA wire of
     # the channel joins, at the foot of the channel, so that its wires run short beside others.
     # The plain nets share the tracks above by the left-edge rule.
-    y, centres, channel_tops = 0, [], []
+    y, centres, channel_tops, band_tracks = 0, [], [], {}
     for row in range(len(layout_rows)):
         height = max(top for _, placed_row, _, _, _, top in parts if placed_row == row)
         for number, placed_row, part, _, _, _ in parts:
             if placed_row == row:
                 drawing.place(part, offsets[number, row], y)
-        channel = y + height + 800
+        drawing.cell = drawing.top
+        if stubs[row]:
+            band_tracks[row] = draw_band(drawing, stubs[row], band_x, y, y + height)
+        channel = y + height + 800 + BAND * bool(stubs[row])
         stack = [net for net in guarded if net in spans[row]]
         tracks = {SHIELD: [2 * index for index in range(len(stack) + 1)]}
         tracks.update({net: [2 * index + 1] for index, net in enumerate(stack)})
@@ -466,7 +553,6 @@ def main():
         centres.append({net: [channel + TRACK_WIDTH // 2 + index * GUARD_PITCH if index <= 2 * len(stack) else
                               guard_top + (index - 2 * len(stack)) * TRACK_PITCH for index in indices]
                         for net, indices in tracks.items()})
-        drawing.cell = drawing.top
         for net, (left, right) in spans[row].items():
             for middle in centres[row][net]:
                 drawing.box(MET3, left, middle - TRACK_WIDTH // 2, right, middle + TRACK_WIDTH // 2)
@@ -483,11 +569,24 @@ def main():
             for middle in heights:
                 drawing.square(VIA2, x, middle, 100)
 
+    # SHIELDED SPINES
+    pad_y = channel_tops[-1] + 200
+    if band_tracks:
+        for x in band_x:
+            shields = [middle for row in range(min(band_tracks), len(layout_rows)) for middle in centres[row][SHIELD]
+                       if spans[row][SHIELD][0] + 300 < x < spans[row][SHIELD][1] - 300]
+            if not shields:
+                raise SystemExit("no VSSA track crosses a shielded spine")
+            draw_spine(drawing, x, band_tracks[min(band_tracks)], pad_y, shields)
+
     # REFERENCE CAPACITORS
-    cap_bottom = channel_tops[-1] + CAP_CLEARANCE
+    cap_bottom = pad_y + 300 + CAP_CLEARANCE
     for (device, *_), (cap_x, drops) in zip(caps, cap_sites):
         sites = draw_capacitor(drawing, cap_x, cap_bottom, nm(device.w), nm(device.l))
         for (net, drop), (_, site_y) in zip(drops.items(), (sites["top"], sites["bottom"])):
+            if net in band_nets:
+                drawing.box(MET4, drop - 165, pad_y + 135, drop + 165, site_y + 165)
+                continue
             middle = max(centres[top_row][net])
             drawing.square(VIA3, drop, middle, 100)
             drawing.box(MET4, drop - 165, middle - 165, drop + 165, site_y + 165)

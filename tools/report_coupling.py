@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+import argparse
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from draw_slice_pair import ROOT, joined_lines, read_core, read_pair  # noqa: E402
+
+EXTRACTED = ROOT / "build/extracted/slice_pair.spice"
+
+# Nets of slice_core that swing during the strobe
+MOVING = ["CLKS", "strobe_b", "strobe_late", "common", "hold_drain", "ref_drain", "hold_out", "ref_out",
+          "set", "reset", "CMP"]
+EACH_LIMIT = 0.05           # fF, from REF to any one moving net
+TOTAL_LIMIT = 0.2           # fF, from REF to all of them
+
+
+def pair_net(ports, name, net):
+    return ports[net] if net in ports else f"x{name.lower()}_{net.lower()}"
+
+
+def read_couplings(path):
+    couplings = {}
+    for line in joined_lines(path):
+        words = line.split()
+        if len(words) == 4 and words[0][0] in "Cc":
+            key = frozenset(words[1:3])
+            couplings[key] = couplings.get(key, 0.0) + float(words[3]) * 1e15
+    return couplings
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Coupling of REF and HOLD to the nets that move during the strobe")
+    parser.add_argument("netlist", nargs="?", default=str(EXTRACTED))
+    path = pathlib.Path(parser.parse_args().netlist)
+    if not path.is_file():
+        sys.exit(f"error: no extracted netlist at {path}, run `signoff extract signoff/slice_pair.toml` first")
+    couplings = read_couplings(path)
+    if not couplings:
+        sys.exit(f"error: {path} holds no coupling capacitors")
+    core_ports, _ = read_core()
+    slices = read_pair(core_ports)
+
+    # TABLE
+    victims = [("REF", pair_net(ports, name, "REF"), name) for name, ports in slices.items()]
+    victims += [("HOLD", "HOLD", name) for name in slices]
+    failed = False
+    print(f"coupling in fF from {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+    print(f"{'net':<12}" + "".join(f"{f'{name}.{kind}':>10}" for kind, _, name in victims))
+    table = {}
+    for net in MOVING:
+        row = [couplings.get(frozenset((victim, pair_net(slices[name], name, net))), 0.0)
+               for _, victim, name in victims]
+        table[net] = row
+        print(f"{net:<12}" + "".join(f"{value:10.3f}" for value in row))
+    totals = [sum(row[index] for row in table.values()) for index in range(len(victims))]
+    print(f"{'total':<12}" + "".join(f"{value:10.3f}" for value in totals))
+
+    # LIMITS ON REF
+    for index, (kind, _, name) in enumerate(victims):
+        if kind != "REF":
+            continue
+        over = [net for net in MOVING if table[net][index] > EACH_LIMIT]
+        if over or totals[index] > TOTAL_LIMIT:
+            failed = True
+            print(f"{name}.REF over the limits ({EACH_LIMIT} fF each, {TOTAL_LIMIT} fF in all): "
+                  + ", ".join(over or ["total"]))
+    sys.exit(1 if failed else 0)
+
+
+if __name__ == "__main__":
+    main()
