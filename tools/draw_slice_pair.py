@@ -45,8 +45,9 @@ TRACK_PITCH = 660
 GUARD_PITCH = 990           # guarded tracks and their shields, to keep their capacitance down
 SECTION_GAP = 5 * COLUMN    # keeps wells and implants of unlike sections apart
 CAP_CLEARANCE = 1500        # capm.2b: 1.2 um from the bottom plate to other met3
-BAND = 1700                 # shielded li band between a row and its channel
-SPINE_RESERVE = 4 * COLUMN  # room for a shielded spine at either side of the spines
+BAND = 1700                 # one shielded li band between a row and its channel
+SPINE_STEP = 4 * COLUMN     # between the shielded spines of one slice
+NEUTRAL_SETBACK = 4 * COLUMN    # more for a device with its drain on both sides of a banded gate
 
 # PLACEMENT ORDER
 # Rows of each slice, bottom up, each a list of (section of slice_core, device names) from the
@@ -57,16 +58,22 @@ ALL = r".*"
 ROWS = [[("OFFSET TRIM", r"XCH\d+")],
         [("TRIM INVERTERS", ALL), ("OFFSET TRIM", r"XCR\d+")],
         [("OUTPUT LATCH", ALL), ("REGENERATION", ALL), ("PRECHARGE", ALL), ("STROBE PHASES", ALL),
-         ("TAIL", ALL), ("INPUT PAIR", r"XM[HR]\d+"), ("INPUT PAIR", ALL)],
-        [("TAP SWITCHES", ALL), ("REFERENCE ISOLATION", ALL)]]
+         ("TAIL", ALL), ("NEUTRALISERS", r"XNH\d+"), ("INPUT PAIR", r"XM[HR]\d+"), ("INPUT PAIR", ALL),
+         ("NEUTRALISERS", ALL)],
+        [("TAP SWITCHES", ALL), ("REFERENCE ISOLATION", r"XD.*"), ("REFERENCE ISOLATION", ALL)]]
 EXTRA_ROW = 2
 # Nets of slice_core that are shielded in the channels and spines, because a kick or an
 # unequal coupling on them is an offset.
 GUARDED = ["HOLD", "REF", "hold_drain", "ref_drain", "hold_out", "ref_out"]
 # REF floats on about 95 fF during the strobe, so a fraction of a fF from any moving net is an
-# offset. It runs on li under a grounded met1 roof above its rows, and on met1 under a met2 roof
-# in a spine of its own, so that no other wire crosses or runs beside it.
-BANDED = "REF"
+# offset, and HOLD floats while the other slices still decide, so its coupling to the two drains
+# must be equal. Each runs on li under a grounded met1 roof above its rows, and on met1 under a
+# met2 roof in a spine of its own, so that no other wire crosses or runs beside it. The first
+# band lies lowest and its spine farthest out. Devices with a terminal on a later band sit
+# farther from the spines than those on an earlier one, except in the input pair, where a later
+# band's gate rises on poly under the earlier band.
+BANDED = ["REF", "HOLD"]
+SPINE_RESERVE = 4 * COLUMN + (len(BANDED) - 1) * SPINE_STEP     # room for the shielded spines of a slice
 SHIELD = "VSSA"
 MATCHED = [("INPUT PAIR", r"XM[HR]\d+"), ("OFFSET TRIM", r"XCH\d+"), ("OFFSET TRIM", r"XCR\d+")]
 
@@ -205,6 +212,7 @@ class Terminal:
     y: int                  # via1 centre, where the met2 wire starts, or the li top of a bare contact
     net: str
     bare: bool = False      # li only, for a banded net
+    gate: bool = False
 
 
 def contact_column(drawing, x, y0, y1, bare=False):
@@ -238,6 +246,10 @@ def draw_device(drawing, device, nets, x0, contact=True, banded=()):
     drain, gate, source = (nets[net] for net in device.nets[:3])
     if {drain, gate, source} & set(banded):
         pitch += 4 * COLUMN     # keeps the contacts of a banded net's device away from its gate
+    if gate in banded and drain == source:
+        # A neutraliser's gate sees its drain on both sides, so its contacts sit farther out than
+        # the input pair's, which levels the gate's coupling to the two drains.
+        pitch += NEUTRAL_SETBACK
     right = x0 + fingers * pitch
     drawing.box(DIFF, x0 - CONTACT_SIDE, y0, right + CONTACT_SIDE, y1)
     drawing.box(PSDM if device.model.startswith("pfet") else NSDM, x0 - CONTACT_SIDE - 125, y0 - 125,
@@ -263,7 +275,7 @@ def draw_device(drawing, device, nets, x0, contact=True, banded=()):
     drawing.square(NPC, gate_x, gate_y, 185)
     drawing.box(LI, gate_x - 85, gate_y - 185, gate_x + 85, gate_y + 185)
     if gate in banded:
-        terminals.append(Terminal(gate_x, gate_y + 185, gate, True))
+        terminals.append(Terminal(gate_x, gate_y + 185, gate, True, True))
         return terminals, right, gate_y + 170, bar
     drawing.square(MCON, gate_x, gate_y, 85)
     drawing.box(MET1, gate_x - 130, gate_y - 170, gate_x + 130, gate_y + 170)
@@ -348,21 +360,30 @@ def draw_capacitor(drawing, x0, y0, width, length):
     return {"top": (capm_x1 - 400, capm_y0 + 400), "bottom": bottom}
 
 
-def draw_band(drawing, stubs, band_x, row_y, base):
-    """Li tracks from the banded terminals of a row to their spines, between grounded li and under
-    a grounded met1 roof, from base (the top of the row) up; returns base."""
-    for number, spine in enumerate(band_x):
-        places = [x for x, _, owner in stubs if owner == number]
+def draw_band(drawing, stubs, spines, row_y, base, crossed):
+    """Li tracks from the stubs (x, li top, slice number, on poly) of one banded net in a row to the
+    slices' spines, between grounded li and under a grounded met1 roof, from base up. The roof opens
+    where another band's spine (crossed, by slice) passes through."""
+    for number, spine in enumerate(spines):
+        places = [x for x, _, owner, _ in stubs if owner == number]
         if not places:
             continue
         toward = 1 if spine > max(places) else -1
         far = (min(places) - 700) if toward > 0 else (max(places) + 700)
         near = spine - toward * 440
-        drawing.box(MET1, far, base + 140, near, base + 1560)
+        cuts = sorted(crossed[number])
+        start = min(far, near)
+        for cut in cuts:
+            drawing.box(MET1, start, base + 140, cut - 300, base + 1560)
+            start = cut + 300
+        drawing.box(MET1, start, base + 140, max(far, near), base + 1560)
         drawing.box(LI, far, base + 700, spine + toward * 85, base + 1000)
         drawing.square(MCON, spine, base + 850, 85)
 
         # Grounded li on either side, the lower one open where the stubs pass
+        def roofed(x):
+            return all(abs(x - cut) > 600 for cut in cuts)
+
         edge = spine - toward * 600
         drawing.box(LI, far, base + 1170, edge, base + 1500)
         gaps = sorted(places)
@@ -376,18 +397,28 @@ def draw_band(drawing, stubs, band_x, row_y, base):
                 continue
             drawing.box(LI, low, base + 200, high, base + 530)
             for x in range(low + 200, high - 199, 1000):
-                drawing.square(MCON, x, base + 365, 85)
+                if roofed(x):
+                    drawing.square(MCON, x, base + 365, 85)
         for x in range(min(far, edge) + 200, max(far, edge) - 199, 1000):
-            drawing.square(MCON, x, base + 1335, 85)
+            if roofed(x):
+                drawing.square(MCON, x, base + 1335, 85)
 
-    for x, top, _ in stubs:
-        drawing.box(LI, x - 85, row_y + top - 100, x + 85, base + 1000)
-    return base
+    # Stubs, on poly under the bands below, each under a grounded met1 strip that joins the roof
+    for x, top, _, hop in stubs:
+        drawing.box(MET1, x - 300, row_y + top - 100, x + 300, base + 240)
+        if not hop:
+            drawing.box(LI, x - 85, row_y + top - 100, x + 85, base + 1000)
+            continue
+        drawing.box(POLY, x - 95, row_y + top - 185, x + 95, base + 850)
+        drawing.square(POLY, x, base + 850, 165)
+        drawing.square(LICON, x, base + 850, 85)
+        drawing.square(NPC, x, base + 850, 185)
 
 
-def draw_spine(drawing, x, base, pad_y, shields):
+def draw_spine(drawing, x, base, pad_y, shields, pad=True):
     """A banded net on met1 from the lowest band up to a via stack at pad_y, between grounded met1
-    and under a grounded met2 roof that the VSSA tracks it passes under hold down."""
+    and under a grounded met2 roof that the VSSA tracks it passes under hold down. Without pad, the
+    stack ends on met2 for a met3 wire to join it."""
     drawing.box(MET1, x - 150, base + 700, x + 150, pad_y + 165)
     for side in (-1, 1):
         drawing.box(MET1, x + side * 440, base + 140, x + side * 740, pad_y - 360)
@@ -400,8 +431,31 @@ def draw_spine(drawing, x, base, pad_y, shields):
     drawing.square(VIA1, x, pad_y, 75)
     drawing.square(MET2, x, pad_y, 190)
     drawing.square(VIA2, x, pad_y, 100)
+    if not pad:
+        return
     drawing.box(MET3, x - 250, pad_y - 250, x + 250, pad_y + 550)
     drawing.square(VIA3, x, pad_y + 300, 100)
+
+
+def draw_bands(drawing, stubs, band_x, row, row_y, base):
+    """The bands of one row, bottom up. A later band's stub that rises within an earlier band's reach
+    goes on poly if it is a gate; an earlier band opens its roof where a later band's spine, begun in
+    a row below, passes through."""
+    for level, own in enumerate(stubs[row]):
+        level_base = base + level * BAND
+        hops = []
+        for x, top, number, gate in own:
+            inside = False
+            for lower in range(level):
+                places = [place for place, _, owner, _ in stubs[row][lower] if owner == number]
+                places.append(band_x[lower][number])
+                inside |= len(places) > 1 and min(places) - 1000 < x < max(places) + 1000
+            if inside and not gate:
+                raise SystemExit(f"a stub of band {BANDED[level]} in row {row} rises through a band below")
+            hops.append((x, top, number, inside))
+        crossed = [[band_x[upper][number] for upper in range(level + 1, len(BANDED))
+                    if any(stubs[earlier][upper] for earlier in range(row))] for number in range(len(band_x[level]))]
+        draw_band(drawing, hops, band_x[level], row_y, level_base, crossed)
 
 
 def assign_tracks(spans):
@@ -444,7 +498,9 @@ def main():
 
     # ROWS OF EACH SLICE
     parts = []              # (slice number, row, cell, terminals, width, top)
-    band_nets = [ports.get(BANDED, f"{name}_{BANDED}") for name, ports in slices.items()]
+    band_nets = [{ports.get(net, f"{name}_{net}"): level for level, net in enumerate(BANDED)}
+                 for name, ports in slices.items()]
+    banded = set().union(*band_nets)
     layout_rows = rows(devices)
     for number, (name, ports) in enumerate(slices.items()):
         nets = {device.name: {net: ports.get(net, f"{name}_{net}") for net in device.nets} for device in devices}
@@ -453,7 +509,7 @@ def main():
                 placed = [list(reversed(group)) for group in reversed(placed)]
             if placed:
                 parts.append((number, row, *draw_part(drawing, f"{name}_row{row}", placed, nets, number == 0,
-                                                      {band_nets[number]})))
+                                                      set(band_nets[number]))))
     caps = []               # (device, top net, bottom net, slice number)
     for number, (name, ports) in enumerate(slices.items()):
         for device in devices:
@@ -473,7 +529,7 @@ def main():
                 channels.setdefault(terminal.net, set()).add(row)
     for _, top_net, bottom_net, _ in caps:
         for net in (top_net, bottom_net):
-            if net not in band_nets:
+            if net not in banded:
                 channels.setdefault(net, set()).add(top_row)
     spines = []
     for net in sorted((net for net, used in channels.items() if len(used) > 1 and net != SHIELD),
@@ -490,7 +546,8 @@ def main():
         if net:
             spine_x.setdefault(net, []).append(left_width + SPINE_RESERVE + 2 * COLUMN + index * COLUMN)
     right_start = left_width + (len(spines) + 3) * COLUMN + 2 * SPINE_RESERVE
-    band_x = [left_width + 3 * COLUMN, right_start - 3 * COLUMN]
+    band_x = [[left_width + 3 * COLUMN + (len(BANDED) - 1 - level) * SPINE_STEP,
+               right_start - 3 * COLUMN - (len(BANDED) - 1 - level) * SPINE_STEP] for level in range(len(BANDED))]
 
     # PLACEMENT
     offsets = {}
@@ -498,11 +555,12 @@ def main():
         offsets[number, row] = left_width - width if number == 0 else right_start
     spans = [{} for _ in layout_rows]
     columns = [[] for _ in layout_rows]     # (x, y of via1, net) in the row's own y
-    stubs = [[] for _ in layout_rows]       # (x, li top, slice number) of the banded nets
+    stubs = [[[] for _ in BANDED] for _ in layout_rows]     # by band: (x, li top, slice number, gate)
     for number, row, part, terminals, width, _ in parts:
         for terminal in terminals:
             if terminal.bare:
-                stubs[row].append((terminal.x + offsets[number, row], terminal.y, number))
+                stubs[row][band_nets[number][terminal.net]].append(
+                    (terminal.x + offsets[number, row], terminal.y, number, terminal.gate))
             else:
                 columns[row].append((terminal.x + offsets[number, row], terminal.y, terminal.net))
     # Each capacitor is centred over its top plate's wires in the top row, then pushed right
@@ -511,8 +569,8 @@ def main():
     for device, top_net, bottom_net, number in caps:
         near = [x for x, _, net in columns[top_row] if net == top_net] or spine_x.get(top_net, [0])
         cap_x = sum(near) // len(near) - nm(device.w) // 2
-        if top_net in band_nets:
-            cap_x = band_x[number] - nm(device.w) + 260
+        if top_net in banded:
+            cap_x = band_x[band_nets[number][top_net]][number] - nm(device.w) + 260
             if cap_end is not None and cap_x < cap_end + 1500:
                 raise SystemExit(f"the capacitor on {top_net} overlaps the one before")
         cap_x = max(cap_x, cap_end + 1500) if cap_end is not None else cap_x
@@ -522,7 +580,7 @@ def main():
         points = [(x, net) for x, _, net in columns[row]]
         points += [(x, net) for net, places in spine_x.items() if row in channels[net] for x in places]
         if row == top_row:
-            points += [(x, net) for _, drops in cap_sites for net, x in drops.items() if net not in band_nets]
+            points += [(x, net) for _, drops in cap_sites for net, x in drops.items() if net not in banded]
         for x, net in points:
             left, right = spans[row].get(net, (x, x))
             spans[row][net] = (min(left, x), max(right, x))
@@ -539,9 +597,10 @@ def main():
             if placed_row == row:
                 drawing.place(part, offsets[number, row], y)
         drawing.cell = drawing.top
-        if stubs[row]:
-            band_tracks[row] = draw_band(drawing, stubs[row], band_x, y, y + height)
-        channel = y + height + 800 + BAND * bool(stubs[row])
+        if any(stubs[row]):
+            band_tracks[row] = y + height
+            draw_bands(drawing, stubs, band_x, row, y, y + height)
+        channel = y + height + 800 + BAND * len(BANDED) * any(stubs[row])
         stack = [net for net in guarded if net in spans[row]]
         tracks = {SHIELD: [2 * index for index in range(len(stack) + 1)]}
         tracks.update({net: [2 * index + 1] for index, net in enumerate(stack)})
@@ -570,21 +629,38 @@ def main():
                 drawing.square(VIA2, x, middle, 100)
 
     # SHIELDED SPINES
-    pad_y = channel_tops[-1] + 200
-    if band_tracks:
-        for x in band_x:
-            shields = [middle for row in range(min(band_tracks), len(layout_rows)) for middle in centres[row][SHIELD]
+    # A banded net that both slices share ends on a met3 wire above the channels, which joins its
+    # spines over the other spines' met2 roofs.
+    join_y = channel_tops[-1] + 860
+    pad_y = join_y + 1200
+    joins = {}
+    for level, places in enumerate(band_x):
+        first = min((row for row in band_tracks if stubs[row][level]), default=None)
+        if first is None:
+            continue
+        for number, x in enumerate(places):
+            net = next(net for net, net_level in band_nets[number].items() if net_level == level)
+            shared = all(net in nets for nets in band_nets)
+            shields = [middle for row in range(first, len(layout_rows)) for middle in centres[row][SHIELD]
                        if spans[row][SHIELD][0] + 300 < x < spans[row][SHIELD][1] - 300]
             if not shields:
                 raise SystemExit("no VSSA track crosses a shielded spine")
-            draw_spine(drawing, x, band_tracks[min(band_tracks)], pad_y, shields)
+            draw_spine(drawing, x, band_tracks[first] + level * BAND, join_y if shared else pad_y, shields, not shared)
+            if shared:
+                joins.setdefault(net, []).append(x)
+    # A VSSA met3 wire below the join, held down by the spines' roofs, keeps the top tracks off it
+    for net, places in joins.items():
+        drawing.box(MET3, min(places) - 250, join_y - 165, max(places) + 250, join_y + 165)
+        drawing.box(MET3, min(places) - 600, join_y - 825, max(places) + 600, join_y - 495)
+        for x in sorted(x for level in band_x for x in level if min(places) <= x <= max(places)):
+            drawing.square(VIA2, x, join_y - 660, 100)
 
     # REFERENCE CAPACITORS
     cap_bottom = pad_y + 300 + CAP_CLEARANCE
     for (device, *_), (cap_x, drops) in zip(caps, cap_sites):
         sites = draw_capacitor(drawing, cap_x, cap_bottom, nm(device.w), nm(device.l))
         for (net, drop), (_, site_y) in zip(drops.items(), (sites["top"], sites["bottom"])):
-            if net in band_nets:
+            if net in banded:
                 drawing.box(MET4, drop - 165, pad_y + 135, drop + 165, site_y + 165)
                 continue
             middle = max(centres[top_row][net])
@@ -593,6 +669,9 @@ def main():
 
     # PORT LABELS
     for port in pair_ports:
+        if port in joins:
+            drawing.label(port, sum(joins[port]) // 2, join_y)
+            continue
         row = min(channels[port])
         left, right = spans[row][port]
         drawing.label(port, (left + right) // 2, centres[row][port][0])

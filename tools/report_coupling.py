@@ -13,6 +13,9 @@ MOVING = ["CLKS", "strobe_b", "strobe_late", "common", "hold_drain", "ref_drain"
           "set", "reset", "CMP"]
 EACH_LIMIT = 0.05           # fF, from REF to any one moving net
 TOTAL_LIMIT = 0.2           # fF, from REF to all of them
+# HOLD is shared and floats while other slices decide, so only the difference of its coupling to
+# the two drains, which swing apart on a decision, is a kick.
+IMBALANCE_LIMIT = 0.05      # fF, |C(HOLD, ref_drain) - C(HOLD, hold_drain)| of each slice
 
 
 def pair_net(ports, name, net):
@@ -65,6 +68,16 @@ def main():
             failed = True
             print(f"{name}.REF over the limits ({EACH_LIMIT} fF each, {TOTAL_LIMIT} fF in all): "
                   + ", ".join(over or ["total"]))
+
+    # DRAIN BALANCE OF HOLD
+    for index, (kind, _, name) in enumerate(victims):
+        if kind != "HOLD":
+            continue
+        imbalance = table["ref_drain"][index] - table["hold_drain"][index]
+        print(f"{name}.HOLD drain imbalance {imbalance:+.3f} fF")
+        if abs(imbalance) > IMBALANCE_LIMIT:
+            failed = True
+            print(f"{name}.HOLD over the limit ({IMBALANCE_LIMIT} fF between ref_drain and hold_drain)")
     sys.exit(1 if failed else 0)
 
 
