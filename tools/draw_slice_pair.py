@@ -64,7 +64,10 @@ ROWS = [[("OFFSET TRIM", r"XCH\d+")],
 EXTRA_ROW = 2
 # Nets of slice_core that are shielded in the channels and spines, because a kick or an
 # unequal coupling on them is an offset.
-GUARDED = ["HOLD", "REF", "hold_drain", "ref_drain", "hold_out", "ref_out"]
+GUARDED = ["HOLD", "REF", "hold_drain", "ref_drain", "hold_out", "ref_out", "set", "reset"]
+# The two sides of each comparator. Their wires run in the same rows and their tracks in each
+# channel span the same length between the same shields, so that the wiring loads both alike.
+SIDES = [("hold_drain", "ref_drain"), ("hold_out", "ref_out"), ("set", "reset")]
 # REF floats on about 95 fF during the strobe, so a fraction of a fF from any moving net is an
 # offset, and HOLD floats while the other slices still decide, so its coupling to the two drains
 # must be equal. Each runs on li under a grounded met1 roof above its rows, and on met1 under a
@@ -520,8 +523,11 @@ def main():
     # SPINES
     # Every spine of a guarded net has a VSSA spine on either side.
     top_row = len(layout_rows) - 1
+    side_nets = [[ports.get(net, f"{name}_{net}") for net in pair] for pair in SIDES for name, ports in slices.items()]
     guarded = [ports.get(net, f"{name}_{net}") for net in GUARDED for name, ports in slices.items()]
-    guarded = list(dict.fromkeys(guarded))
+    guarded = list(dict.fromkeys([net for net in guarded if not any(net in pair for pair in side_nets)]
+                                 + [net for pair in side_nets for net in pair]))
+    partners = {net: pair for pair in side_nets for net in pair}
     channels = {}
     for number, row, _, terminals, _, _ in parts:
         for terminal in terminals:
@@ -531,6 +537,10 @@ def main():
         for net in (top_net, bottom_net):
             if net not in banded:
                 channels.setdefault(net, set()).add(top_row)
+    for pair in side_nets:
+        used = set().union(*(channels.get(net, set()) for net in pair))
+        for net in pair:
+            channels[net] = set(used)
     spines = []
     for net in sorted((net for net, used in channels.items() if len(used) > 1 and net != SHIELD),
                       key=lambda net: spine_order(net, slices)):
@@ -585,6 +595,11 @@ def main():
             left, right = spans[row].get(net, (x, x))
             spans[row][net] = (min(left, x), max(right, x))
         spans[row] = {net: (left - 190, max(right + 190, left - 190 + 800)) for net, (left, right) in spans[row].items()}
+        for pair in side_nets:
+            both = [spans[row][net] for net in pair if net in spans[row]]
+            if both:
+                for net in pair:
+                    spans[row][net] = (min(left for left, _ in both), max(right for _, right in both))
 
     # CHANNELS
     # Each guarded net has a track of its own between two VSSA tracks, which every VSSA wire of
@@ -615,8 +630,11 @@ def main():
         for net, (left, right) in spans[row].items():
             for middle in centres[row][net]:
                 drawing.box(MET3, left, middle - TRACK_WIDTH // 2, right, middle + TRACK_WIDTH // 2)
+        # A side's columns rise to the higher of its pair's tracks, so that both pass under the
+        # same tracks and shields.
         for x, via_y, net in columns[row]:
-            drawing.box(MET2, x - 140, y + via_y - 160, x + 140, max(centres[row][net]) + 185)
+            reach = max(middle for side in partners.get(net, [net]) for middle in centres[row].get(side, []))
+            drawing.box(MET2, x - 140, y + via_y - 160, x + 140, reach + 185)
             for middle in centres[row][net]:
                 drawing.square(VIA2, x, middle, 100)
         channel_tops.append(max(middle for places in centres[row].values() for middle in places) + TRACK_PITCH)

@@ -16,6 +16,12 @@ TOTAL_LIMIT = 0.2           # fF, from REF to all of them
 # HOLD is shared and floats while other slices decide, so only the difference of its coupling to
 # the two drains, which swing apart on a decision, is a kick.
 IMBALANCE_LIMIT = 0.05      # fF, |C(HOLD, ref_drain) - C(HOLD, hold_drain)| of each slice
+# The two sides of each comparator: their wiring must load them alike, or the difference is an
+# offset that the trim has to take up.
+SIDES = [("hold_drain", "ref_drain"), ("hold_out", "ref_out"), ("set", "reset")]
+SINGLE = ["common"]
+SIDE_LIMIT = 0.2            # fF, between the total wiring capacitance of the two sides
+JUNCTION = ["ad", "as", "pd", "ps"]
 
 
 def pair_net(ports, name, net):
@@ -30,6 +36,44 @@ def read_couplings(path):
             key = frozenset(words[1:3])
             couplings[key] = couplings.get(key, 0.0) + float(words[3]) * 1e15
     return couplings
+
+
+def read_totals(path):
+    """Total wiring capacitance of each net in fF and the junction area and perimeter on it."""
+    totals, junctions = {}, {}
+    for line in joined_lines(path):
+        words = line.split()
+        if len(words) == 4 and words[0][0] in "Cc":
+            for net in words[1:3]:
+                totals[net] = totals.get(net, 0.0) + float(words[3]) * 1e15
+        elif words and words[0][0] in "Xx":
+            values = dict(word.lower().split("=") for word in words if "=" in word)
+            if "ad" not in values:
+                continue
+            for net, area, perimeter in ((words[1], "ad", "pd"), (words[3], "as", "ps")):
+                sums = junctions.setdefault(net, {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0})
+                sums[area] += float(values[area])
+                sums[perimeter] += float(values[perimeter])
+    return totals, junctions
+
+
+def report_sides(path, slices):
+    totals, junctions = read_totals(path)
+    failed = False
+    print(f"\ntotal wiring capacitance in fF, junctions in um2 and um")
+    print(f"{'net':<16}{'C':>8}{'diff':>8}" + "".join(f"{key:>9}" for key in JUNCTION))
+    for name, ports in slices.items():
+        for pair in SIDES + [(net,) for net in SINGLE]:
+            nets = [pair_net(ports, name, net) for net in pair]
+            values = [totals.get(net, 0.0) for net in nets]
+            for side, (net, value) in enumerate(zip(nets, values)):
+                sums = junctions.get(net, {})
+                difference = f"{values[1] - values[0]:+8.2f}" if side == 1 else " " * 8
+                print(f"{net:<16}{value:8.2f}{difference}" + "".join(f"{sums.get(key, 0.0):9.2f}" for key in JUNCTION))
+            if len(values) == 2 and abs(values[1] - values[0]) > SIDE_LIMIT:
+                failed = True
+                print(f"{nets[0]} and {nets[1]} differ by more than {SIDE_LIMIT} fF")
+    return failed
 
 
 def main():
@@ -78,6 +122,9 @@ def main():
         if abs(imbalance) > IMBALANCE_LIMIT:
             failed = True
             print(f"{name}.HOLD over the limit ({IMBALANCE_LIMIT} fF between ref_drain and hold_drain)")
+
+    # BALANCE OF THE TWO SIDES
+    failed |= report_sides(path, slices)
     sys.exit(1 if failed else 0)
 
 
