@@ -23,7 +23,7 @@ PERIOD = 1.0
 FIRST_EDGE = 0.5                # rising edges at 0.5, 1.5, ..
 RELEASE = 2.8                   # RST_N low across three rising edges
 CAL_EDGES = 18                  # the schedule below assumes this calibration length
-INPUTS_LSB = [3.5, 47.5, 128.5, 159.5, 224.5, 252.5]
+INPUTS_LSB = [3.5, 47.5, 79.5, 128.5, 224.5, 252.5]   # 79.5 sits where the gates are weakest at ss_cold
 BRACKET_MV = [-1.2, -0.6, 0.6, 1.2]
 SETTLE_STEPS = 1                # readout step read by nobody, while tap 128 settles
 READ_BEFORE_EDGE = 0.05
@@ -123,8 +123,9 @@ XCORE {core_pins} core
 {controller}
 
 * Trapezoidal integration took a fifth fewer time points than gear at ss_cold with the same
-* codes and offset bounds. Keep reltol at 1e-4: 2e-4 saved another 13% but turned the 159.5 LSB
-* code. The strobes and edges set their own steps, so a 50 ns maximum costs nothing there.
+* codes and offset bounds. Keep reltol at 1e-4, because 2e-4 saved another 13% but turned the
+* code of an input half an LSB from its threshold. The strobes and edges set their own steps,
+* so a 50 ns maximum costs nothing there.
 .options reltol=1e-4 method=trap bypass=1 klu
 .option acct
 .save {saves}

@@ -132,8 +132,8 @@ def test_first_rise_fails_without_an_edge():
 
 def test_ideal_codes_of_the_six_inputs():
     lsb = measure.LSB_V
-    inputs = [3.5, 47.5, 128.5, 159.5, 224.5, 252.5]
-    assert [measure.ideal_code(0.7 + x * lsb) for x in inputs] == [3, 47, 128, 159, 224, 252]
+    inputs = [3.5, 47.5, 79.5, 128.5, 224.5, 252.5]
+    assert [measure.ideal_code(0.7 + x * lsb) for x in inputs] == [3, 47, 79, 128, 224, 252]
     assert measure.ideal_code(0.69) == 0
     assert measure.ideal_code(1.51) == 255
 
