@@ -131,3 +131,94 @@ names the run or test that covers it now, or says that it comes later.
      - The end inputs are 3.5 and 252.5 LSB (ideal codes 3 and 252), so a 2 LSB error in
        either direction is visible.
      - benches/convert.py and tests/test_measure.py.
+
+Review of the first landing
+---------------------------
+
+The whole converter of the first landing was read as netlists and waveforms and rerun at
+tt and ss_cold, and a second reading of the changed plan worked the string and the sampler
+through by hand. These findings changed the design as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 36 28 22
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - serious
+     - The sampler was a bootstrapped nfet where the specification names a transmission
+       gate. The 50 ns tracking budget that led there was wrong, because TRACK is high for
+       1 us and 125 ns of time constant is enough.
+     - A transmission gate of an 11/0.15 um nfet_01v8_lvt and an 8/0.15 um pfet_01v8,
+       at most 46.2 kOhm at ss_cold (near 0.97 V). The calibration switch is an exact copy
+       and the 0.2 pF input capacitor is gone.
+     - A pedestal and tracking block run on a scratch deck (not committed) at tt, ss_cold
+       and ff_hot: tracking error at most 0.13 mV 1 us after a step that ends at 0.97 V.
+       The droop row, and convert.
+   * - V2
+     - serious
+     - At ss_cold the tap gates (0.42/0.35 nfet with 0.84/0.35 pfet) measured 1.1 to
+       8.9 MOhm between 0.85 and 1.0 V, and the reference nodes of slices 0 to 3 were 8 to
+       18 mV off their taps at the fine strobe for the 47.5 LSB input, which read 45.
+     - Tap switches of a 1/0.15 um nfet_01v8_lvt with a 2/0.15 um pfet_01v8 (0.43 MOhm at
+       worst). One boundary input of convert moved to 79.5 LSB (0.948 V).
+     - Tap-settling block runs at ss_cold on scratch decks (not committed), windows 4 to 6
+       and 9 to 11: 0.27, 0.073, 0.021, 0.039, 0.038 and 0.029 mV at the strobe. Window 4
+       misses the 0.1 mV budget and is listed in signoff/pending. convert at tt and
+       ss_cold reads the 47.5 LSB input as 47.
+   * - V3
+     - serious
+     - The comparators far from the input decide first, and their decision-dependent kick
+       moved the shared HOLD by up to about 2 mV while the comparators at the input were
+       still deciding, so codes read one high with few ones in the window and one low with
+       many.
+     - Matched neutralisers on every input pair (XNH1, XNH2 on the HOLD side, XNR1, XNR2
+       on the reference side, 2/0.45 um nfet_01v8_lvt with drain and source on the opposite
+       drain). In the drawn pair, HOLD's wiring couples to both drains within 0.01 fF.
+     - A 23-slice block run on one floating HOLD at tt and ss_cold on scratch decks (not
+       committed). Listed in signoff/pending until the shift against the number of ones is
+       a bench figure at every corner.
+   * - V4
+     - serious
+     - One convert run took 1,479 s of ngspice CPU at ss_cold against 600 s, and the whole
+       sign-off run was far over the time that CI must keep to.
+     - The bench's .spiceinit now sets ngbehavior=hsa and ng_nomodcheck (set-up from 270 s
+       to 16 s), the readout takes one settling and four bracket steps, and the transient
+       uses trapezoidal steps with bypass and a 50 ns maximum (see doc/failures.rst).
+     - Each convert log prints ngspice's accounting. 968 s at ss_cold on the old slices,
+       about 1,600 s on the new ones with the drawn pair. Listed in signoff/pending.
+   * - V5
+     - moderate
+     - The slice block bench drove HOLD through an ideal switch.
+     - HOLD is driven through the sampler's transmission gate scaled to one slice's share
+       (0.48/0.15 um lvt nfet, 0.42/0.15 um pfet), with HOLD read as held. The whole switch
+       on a 1/23 share weighed its level-dependent capacitance 23 times and moved the
+       trimmed offsets at 0.7 V and 1.5 V by 1 to 3 mV.
+     - The model bench (benches/slice_blocks.py) and the drift bench.
+   * - V6
+     - serious
+     - A window change moves the mean of the 23 reference nodes by up to 125 mV on 3.2 pF
+       through a string whose Thevenin resistance is near 58 kOhm, 186 ns on its own.
+     - Ladder units of about 500 Ohm, 2.85 um wide (about 5 uW), sized together with the
+       tap switches of V2.
+     - The tap-settling runs of V2, and convert.
+   * - V7
+     - serious
+     - A transmission gate sized for tracking puts a pedestal on HOLD that rises towards
+       1.5 V, where calibration at 1.1 V does not see it.
+     - Charge dummies in the sampler (8.3/0.15 um lvt nfet and 1.4/0.15 um pfet, each
+       turned on a stage after its own device opens), widths fitted to a flat pedestal
+       from pedestal block runs.
+     - Pedestal block runs at 0.7, 0.9, 1.1, 1.3 and 1.5 V on scratch decks (not
+       committed): the change about 1.1 V is at most 0.36 mV (ff_hot, 1.5 V) against
+       0.4 mV.
+   * - V8
+     - serious as planned, covered
+     - A reference node tied to its tap during the decision near either end of the string
+       loses its kick within a nanosecond while HOLD keeps its own.
+     - Each reference node stays isolated from its tap for the strobe.
+     - The convert inputs at 3.5 and 252.5 LSB.

@@ -6,31 +6,34 @@ Each failure met while building the converter, with its cause and its fix.
 Sampler
 -------
 
-Transmission gate too weak at ss_cold
-   At 1.62 V and -40 C both devices of a transmission gate are nearly off around 0.95 V,
-   and a 1 um pair measured about 150 kOhm, far above the 15 kOhm that the 50 ns tracking
-   budget allows. The sampling and calibration switches became a bootstrapped nfet (about
-   2 kOhm at ss_cold).
+Transmission gate too weak at ss_cold (first landing)
+   At 1.62 V and -40 C both devices of a 1 um transmission gate are nearly off around
+   0.95 V (about 150 kOhm), against a 50 ns tracking budget, so the first landing used a
+   bootstrapped nfet. The budget was wrong: TRACK is high for 1 us, and 125 ns of time
+   constant is enough. The sampler is now an 11/8 um transmission gate (46 kOhm at worst).
 
-Bottom plate grounded too early
-   Grounding the bootstrap capacitor's bottom plate together with the gate discharge dragged
-   VIN and HOLD down and gave a -2.7 mV pedestal at tt. The bottom plate is now released
-   only once the gate is low.
+Pedestal change with half-size dummies
+   Dummies of 3.3/6.6 um on a 6.6/13.2 um gate left 0.71 mV (tt) and 1.35 mV (ff_hot) of
+   pedestal change at 1.5 V, because the share of channel charge that lands on HOLD differs
+   between corners, and no pair of dummy widths balanced all three. An nfet-heavy gate
+   (11/8 um), faster local edges and dummies that turn on a stage after their own device
+   opens brought the worst change to 0.36 mV. Opening the pfet first made it worse (-1.3 mV
+   at ff_hot, 0.7 V).
 
-Pull-up on the falling edge of TRACK
-   Pulling the pass node up on TRACK's edge fought the follower device and lifted VIN by
-   59 mV, a 0.39 mV pedestal spread at ff_hot. The pull-up now follows the same late signal
-   as the bottom-plate release.
+Whole switch on one slice's share
+   Driving one slice's 2 pF / 23 share of HOLD through the whole sampling switch weighed the
+   switch's level-dependent capacitance 23 times and moved the block bench's trimmed offsets
+   by about -1 mV at 0.7 V and +2.8 mV at 1.5 V. The bench now uses the gate scaled to one
+   slice's share.
 
-Bootstrap channel charge on VIN
-   With only the 10 kOhm source holding VIN, the bootstrap devices' channel charge swung it
-   by up to -0.58 V while the switch was still closed (0.7 mV pedestal spread at ff_hot). A
-   minimum input device, a faster gate discharge and a 0.2 pF capacitor on the switch input
-   brought the spread to 0.03 mV.
+Bottom plate grounded too early (bootstrapped sampler, replaced)
+   Grounding the bootstrap capacitor's bottom plate with the gate discharge dragged VIN and
+   HOLD down (-2.7 mV pedestal at tt). The bottom plate was released only once the gate was
+   low.
 
 Pedestal wrong at default tolerances
    With ngspice's default tolerances the pedestal came out -1.4 mV instead of the converged
-   -0.48 mV. The droop deck sets reltol=1e-5, vntol=1e-9, abstol=1e-15 and chgtol=1e-18.
+   -0.48 mV. The droop deck sets reltol=1e-4, vntol=1e-9, abstol=1e-15 and chgtol=1e-17.
 
 Drivers
 -------
@@ -95,18 +98,60 @@ Strobe glitch at the rising clock edge
    during the sample (a -9.7 mV pedestal at ff_hot). EN now passes a slow inverter chain in
    the drivers before the strobe gate.
 
+Drawn slice pair
+----------------
+
+HOLD coupled to the strobe clock
+   The first routed pair ran long HOLD, CLKS and VB tracks side by side (HOLD to CLKS
+   23.8 fF). Its bench saturated both trims. HOLD, REF and the comparator's inner nodes got
+   their own tracks between grounded shields.
+
+Reading the drawn pair too early
+   Each drain carried 52 to 57 fF of wiring, and the drawn comparators separated their
+   outputs only 80 to 120 ns after the strobe near threshold, so the pair bench read CMP
+   mid-swing 120 ns after the strobe. It now reads at the end of the strobe's half period.
+
+Reference node coupled to the strobe and the drains
+   REF picked up 4 to 5 fF of wiring coupling from CLKS, strobe_b, common and ref_drain.
+   REF floats on about 95 fF during the decision, so this was worth tens of mV. REF now runs
+   on its own li band and met1 spine under grounded covers, and its devices' contacts sit
+   further from the gate (0.3 fF left).
+
+HOLD coupled unequally to the two drains
+   HOLD's wiring coupled 1.6 fF more to ref_drain than to hold_drain, because each XNH
+   neutraliser gate has ref_drain on both sides and the HOLD gate wiring ran beside its
+   drain wires. That is a decision-dependent kick of about 1.1 mV a drawn slice. HOLD now
+   has its own shielded band and the neutraliser contacts are set back, which leaves
+   0.01 fF.
+
+Unequal wiring on the two sides of each comparator
+   The REF side's drains and outputs carried 4 to 5 fF more wiring than the HOLD side's,
+   mostly because its tracks sat higher and its vertical wires were longer. Both wires of
+   each pair now share rows, spines and column heights, which leaves -0.67 and -1.37 fF on
+   the drains and 0.3 fF on the outputs.
+
+Drawn pair far off in the whole converter (open)
+   In convert at tt and ss_cold both drawn comparators end calibration at trim code 0 while
+   the 21 schematic comparators end at 81 to 85, and both read 0 when HOLD is 25 mV above
+   their taps, so the inputs near taps 128 and 144 convert up to 28 LSB off. The same
+   comparators trim to codes 27 to 93 in their own bench, where HOLD is their share of
+   2 pF. The wiring imbalance above is too small to explain it. We suspect the timing: the
+   drawn comparators carry 60 to 70 fF more on each drain and decide 50 to 100 ns later
+   than the schematic ones, so they are still deciding when the 21 others have kicked
+   HOLD by their full common-mode charge, which their isolated reference nodes never see.
+   Not yet confirmed. Listed in signoff/pending.
+
 Whole converter
 ---------------
 
-Code errors of 1 to 2 LSB (open)
-   The whole converter gave codes 1, 46, 129, 158, 223 and 251 at tt for ideal codes 3, 47,
-   128, 159, 224 and 252, before the source-node fix above. After it, ss_cold gave 4, 45,
-   129, 158, 223 and 251 (2 LSB, the segment for 47.5 LSB one high and the overlap margin
-   1 LSB), and the signoff run at tt gave 4, 48, 129, 158, 223 and 251 (1 LSB, met). We
-   suspected the ladder taps, which the reference nodes (91 fF each) disturb when the window
-   changes, but a third attempt with a 250 ohm string (about 16 uW in all) gave exactly the
-   same codes at tt, so settling of the string is not the cause there. The cause is open, and
-   the convert row stays pending.
+Code errors of 1 to 2 LSB
+   The first landing converted every input half an LSB from a threshold one code off at tt,
+   and 47.5 LSB as 45 at ss_cold. A 250 ohm string at tt gave the same codes, so we first
+   ruled out settling. Two causes were found in the waveforms: the decision-dependent kick
+   of the comparators that decide first moved the shared HOLD (V3), and at ss_cold the
+   0.42/0.35 um tap gates left the reference nodes 8 to 18 mV off their taps (V2), which the
+   stiffer string alone could not cure. Neutralisers and lvt tap gates with a 500 ohm string
+   fixed both. The 47.5 LSB input now reads 47 at tt and at ss_cold.
 
 First readout step after the window change
    The offset readout read every comparator as 1 at -2 mV and 0 at -1.2 mV, because its first
