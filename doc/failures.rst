@@ -92,6 +92,23 @@ Floating source node of the pair
    gate-source capacitance. A pfet now pulls the common source to VDDA during reset, and the
    droop deck gives 0.06 mV.
 
+Neutralisers leave most of the kick against the number of ones (open)
+   With HOLD held and the reference moved, each slice draws a charge from HOLD in
+   proportion to the difference of its inputs, about 11 fF before neutralising and 4.5 fF
+   after. It comes from the pair's gate charge following the common source node, not from
+   the drains. The 23 slices pull the floating HOLD towards the mean of their references
+   while each isolated reference follows only its own pair, which spreads the fine
+   thresholds about the window centre by 3.1 mV between t = 2 and t = 21 at tt. Isolating
+   each slice's HOLD input as its reference is isolated gave 0.012 mV on a scratch netlist,
+   and waits for the sampler to be reworked with it.
+
+Reference settling in window 4 at ss_cold
+   The reference isolation switch (0.84/0.15 um nfet_01v8 with a pfet) reaches 1.2 MOhm near
+   0.88 V at ss_cold, so each reference node lags its tap by 130 to 190 ns and window 4
+   ends 0.27 mV off. An lvt nfet gave 0.11 mV. The string itself also settles about twice
+   as slowly as its Thevenin resistance times the 23 reference nodes, because the wire and
+   off-switch capacitance of all 255 taps settles with it. Open.
+
 Strobe glitch at the rising clock edge
    EN changes about 1.4 ns after the rising clock edge and the clock edge takes 2 ns, so the
    strobe could fire briefly at the edge while TRACK was opening, and the glitch kicked HOLD
