@@ -5,7 +5,7 @@ COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/sirocco_cosim.so
 COSIM_SOURCES := rtl/sirocco_cosim.sv rtl/sirocco_ctrl.sv
 
-.PHONY: all netlists layout cosim test convert check signoff clean
+.PHONY: all netlists layout picture crossed cosim test convert check signoff clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -28,6 +28,10 @@ netlists:
 # The drawn slice pair, from the devices in analog/slice_core.spice.
 layout:
 	$(PYTHON) tools/draw_slice_pair.py
+
+# The picture in doc/ is committed; remake it after a change of the layout.
+picture: layout
+	$(PYTHON) tools/plot_slice_pair.py
 
 # CO-SIMULATION LIBRARY
 
@@ -62,6 +66,12 @@ signoff: cosim layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config -j $(SIGNOFF_JOBS) || exit 1; done
 
 check: cosim layout test signoff
+
+# Block benches at the crossed corners, outside CI; results go in doc/corners.rst.
+CROSSED := ss_cold_typical_rc,ff_hot_low_supply,ss_cold_low_rc,ff_hot_high_rc
+crossed: cosim layout
+	signoff sim benches/crossed.toml droop --corner $(CROSSED) -j $(SIGNOFF_JOBS) --out build/signoff/crossed.droop
+	signoff sim benches/crossed.toml model --corner $(CROSSED) --samples 2 -j $(SIGNOFF_JOBS) --out build/signoff/crossed.model
 
 # HOUSEKEEPING
 

@@ -29,12 +29,13 @@ corrected.
 
 | Block | File | Contents |
 |---|---|---|
-| sampler | analog/sampler.spice | bootstrapped nfet sampling switch, an identical calibration switch from tap 128, 2 pF of cap_mim_m3_1 |
-| ladder | analog/ladder.spice | 256 res_high_po units of 1 kOhm, 1.41 um wide, and an end dummy at each end (generated) |
-| slice_core | analog/slice_core.spice | StrongARM with an nfet_01v8_lvt pair, a mirrored tail current, a 7-bit MOS-capacitor trim, 18 tap switches, an isolated reference node and an SR latch |
+| sampler | analog/sampler.spice | transmission gate of an 11/0.15 um nfet_01v8_lvt and an 8/0.15 um pfet_01v8 with charge dummies, an identical calibration switch from tap 128, 2 pF of cap_mim_m3_1 |
+| ladder | analog/ladder.spice | 256 res_high_po units of about 500 Ohm, 2.85 um wide, and an end dummy at each end (generated) |
+| slice_core | analog/slice_core.spice | StrongARM with an nfet_01v8_lvt pair and matched neutralisers, a mirrored tail current, a 7-bit MOS-capacitor trim, 18 lvt transmission-gate tap switches, an isolated reference node and an SR latch |
 | slice | analog/slice.spice | slice_core with estimated wire loads |
+| slice_pair | analog/slice_pair.spice, tools/draw_slice_pair.py | slices 11 and 12 as drawn side by side, input pairs in common centroid with end dummies; the script writes build/gds/slice_pair.gds |
 | drivers | analog/drivers.spice | select-line buffers of both polarities, strobe gating, the tail bias VB |
-| bank, core | analog/bank.spice, analog/core.spice | the levels above, with top-level wire loads (generated) |
+| bank, core | analog/bank.spice, analog/core.spice | the levels above, with top-level wire loads (generated); the bank places slice_pair for slices 11 and 12 |
 | controller | rtl/sirocco_ctrl.sv | sequencer, correction and start-up calibration |
 | cosim wrapper | rtl/sirocco_cosim.sv | the controller packed into 32-bit words for ngspice d_cosim |
 
@@ -94,9 +95,10 @@ logic bench and the flow script.
 ## Tools
 
 The project needs the sign-off command `signoff`, installed on the machine, which runs every
-bench at the corners and mismatch samples of the specification and judges each figure. Only a
-run that ends in SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim, Verilator,
-Python 3 with numpy and pytest, GNU make and a C++ compiler.
+bench at the corners and mismatch samples of the specification, draws nothing itself, runs
+DRC, extraction and LVS on the drawn pair, and judges each figure. Only a run whose last line
+is SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim, Verilator, Python 3 with
+numpy, pytest and the klayout module, GNU make and a C++ compiler.
 
 ## Running
 
@@ -104,14 +106,19 @@ On a fresh machine, from the repository root:
 
 ```
 bash .ci/run          # installs what is missing, then runs the test command below
-make check            # test command: co-simulation library, unit tests, signoff run on each configuration
+make check            # test command: co-simulation library, pair layout, unit tests, signoff run on each configuration
 make convert          # the main job: the whole converter at the typical corner
+make layout           # build/gds/slice_pair.gds from tools/draw_slice_pair.py
+make crossed          # block benches at the crossed corners of benches/crossed.toml, outside CI
 ```
 
-`make convert` runs `signoff sim signoff/sirocco.toml convert --corner tt --samples 0`. Runs
-land in build/signoff/.
+`make convert` runs `signoff sim signoff/sirocco.toml convert --corner tt --samples 0`. The
+sign-off runs use one job a core, held to what free memory allows (a convert run holds about
+2.5 GB). Runs land in build/signoff/, and .ci/run prints its wall time.
 
 ## Documents
 
 - doc/design_review.rst: the review findings and what covers each.
 - doc/failures.rst: design failures met so far, with cause and fix.
+- doc/corners.rst: the block benches at the crossed corners.
+- doc/slice_pair.png: the drawn pair (made by tools/draw_slice_pair.py).
