@@ -150,13 +150,16 @@ Unequal wiring on the two sides of each comparator
 Drawn pair far off in the whole converter (open)
    In convert at tt and ss_cold both drawn comparators end calibration at trim code 0 while
    the 21 schematic comparators end at 81 to 85, and both read 0 when HOLD is 25 mV above
-   their taps, so the inputs near taps 128 and 144 convert up to 28 LSB off. The same
-   comparators trim to codes 27 to 93 in their own bench, where HOLD is their share of
-   2 pF. The wiring imbalance above is too small to explain it. We suspect the timing: the
-   drawn comparators carry 60 to 70 fF more on each drain and decide 50 to 100 ns later
-   than the schematic ones, so they are still deciding when the 21 others have kicked
-   HOLD by their full common-mode charge, which their isolated reference nodes never see.
-   Not yet confirmed. Listed in signoff/pending.
+   their taps, so the inputs near taps 128 and 144 convert up to 28 LSB off. The drawn
+   comparators carry 50 to 70 fF of wiring on each drain and 35 to 40 fF on each output,
+   which the schematic slice does not have, so they decide later than the 21 schematic
+   ones and are still deciding when those have kicked the shared HOLD, which their isolated
+   reference nodes never see. A convert run at tt with schematic slices 11 and 12 given
+   60 fF on each drain, 35 fF on each output and 25 fF on each latch input reproduced it
+   (trim code 0 for both, 126, 222 and 250 for 128.5, 224.5 and 252.5 LSB). The fix is the
+   per-slice HOLD isolation of the kick finding, which makes each comparator blind to the
+   others' decisions, together with estimated internal loads on the schematic slice.
+   Listed in signoff/pending.
 
 Whole converter
 ---------------
