@@ -237,8 +237,11 @@ Convert run over its CPU budget
    - a 50 ns maximum step in place of 20 ns (13% fewer points in the first 8 us);
    - trapezoidal integration with device bypass in place of gear, 1,208 s down to 968 s at
      ss_cold, with the same codes and offset bounds and HOLD within 0.19 mV of the gear run;
-   - trtol=20, itl4=40 and 1 ns logic edges changed nothing; reltol=2e-4 gave 839 s but
-     turned the code of the 159.5 LSB input, so reltol stays at 1e-4.
+   - trtol=20, itl4=40 and 1 ns logic edges changed nothing;
+   - reltol=2e-4 gave 839 s but turned the code of the 159.5 LSB input, so reltol stays at
+     1e-4.
 
-   The run stays over budget at 968 s (listed in signoff/pending). Its cost now follows the
-   iterations times the device count, about 64,000 iterations at 11 ms.
+   The run stayed over budget at 968 s. Its cost follows the iterations times the device
+   count, about 64,000 iterations at 11 ms. With the repaired slices (neutralisers, wider
+   tap gates) and the extracted pair, one run takes 23 to 27 CPU minutes in the CI run of
+   a4d6528. Listed in signoff/pending.
