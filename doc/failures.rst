@@ -147,6 +147,13 @@ Unequal wiring on the two sides of each comparator
    each pair now share rows, spines and column heights, which leaves -0.67 and -1.37 fF on
    the drains and 0.3 fF on the outputs.
 
+Whole switches on the pair bench's share of HOLD
+   With the transmission-gate sampler, the pair bench's copies of the whole sampling and
+   calibration switches on two slices' share of HOLD weighed their charge and
+   level-dependent capacitance 11.5 times, and both trims ended at code 127 with the drawn
+   and the schematic pair alike (up to 12.8 mV after trim). The bench now uses the sampler's
+   gate scaled to two slices' share, and the pair reads 0.28 mV or less at tt.
+
 Drawn pair far off in the whole converter (open)
    In convert at tt and ss_cold both drawn comparators end calibration at trim code 0 while
    the 21 schematic comparators end at 81 to 85, and both read 0 when HOLD is 25 mV above
@@ -217,6 +224,18 @@ Cells missing from a command bench
    A command bench without a cell list gets an empty netlist from the sign-off tool, and
    ngspice stopped at the first unknown subcircuit. The convert and model benches list the
    leaf cells that they simulate.
+
+Offset bracket passing at its outer step
+   The readout bracket reported a threshold beyond its outermost step as that step. With
+   the four-step bracket at +-1.2 mV, a comparator far off would have printed 1.2 mV and met
+   its limit. A threshold beyond the bracket is now an error, and the comparator is printed
+   as beyond.
+
+Droop deck silent on a broken switch
+   Where HOLD missed VIN by 2 mV before sampling, the droop deck printed no number, which
+   the sign-off tool takes as a void run rather than a miss, so the calibration-switch fault
+   could not be caught. The deck now takes the droop from VIN itself in that case, which
+   fails the row (400 mV with the fault).
 
 Slow set-up of the whole converter
    ngspice spent 217 s expanding the subcircuits of the 2,700 transistors of the whole
