@@ -7,8 +7,8 @@ XSAMPLE VIN HOLD TRACK VDDA VSSA sampler_switch
 XCAL CALTAP HOLD CAL VDDA VSSA sampler_switch
 
 * HOLD CAPACITOR
-XHOLD1 HOLD VSSA sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3   ; 1 pF each, 2 pF total
-XHOLD2 HOLD VSSA sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+* None here: the 2.1 pF hold capacitor is split over the 23 comparator slices (XCHIN in
+* slice_core), each behind the switch that isolates its input for the strobe.
 
 .ends sampler
 

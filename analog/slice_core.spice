@@ -4,18 +4,18 @@
 + CLKS TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMP VB VDDA VSSA
 
 * INPUT PAIR
-XMH1 hold_drain HOLD common VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt in weak inversion for headroom at 0.7 V and I/gm near n*UT
+XMH1 hold_drain HIN common VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt in weak inversion for headroom at 0.7 V and I/gm near n*UT
 XMR1 ref_drain REF common VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ common centroid A B B A, 3.9 mV rms pair offset
 XMR2 ref_drain REF common VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMH2 hold_drain HOLD common VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMH2 hold_drain HIN common VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * NEUTRALISERS
 * Each input couples equally to both drains, so their differential swing during the decision
-* puts no charge on HOLD, which the comparators still deciding share.
-XNH1 ref_drain HOLD ref_drain VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverts with the pair's triode channel, length set for the least decision-dependent charge
+* puts no decision-dependent charge on HIN or REF.
+XNH1 ref_drain HIN ref_drain VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverts with the pair's triode channel, length set for the least decision-dependent charge
 XNR1 hold_drain REF hold_drain VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNR2 hold_drain REF hold_drain VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNH2 ref_drain HOLD ref_drain VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNH2 ref_drain HIN ref_drain VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * TAIL
 * The mirror gate sits on VB all the time and a series switch strobes the tail.
@@ -135,13 +135,19 @@ XSPC FC SELCB tap VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XSNK FK SELK tap VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 
 XSPK FK SELKB tap VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* REFERENCE ISOLATION
-* REF follows the tap during reset and floats during the strobe, so it takes the same kick as the floating HOLD.
-XSNI tap strobe_b REF VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* INPUT ISOLATION
+* REF follows its tap and HIN follows the shared HOLD during reset, and both float during the
+* strobe. The two switches and the two capacitors are alike, so the pair sees equal injection
+* and equal kick on both gates, and a slice that decides late no longer sees the kick of the
+* others on HOLD (design review V3).
+XSNI tap strobe_b REF VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a few kOhm on 92 fF, settled within the reset phase
 XSPI tap CLKS REF VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XDNI HOLD strobe_b HOLD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection dummy, widths set for flat offset over the input range
-XDPI HOLD CLKS HOLD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSNH HOLD strobe_b HIN VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the reference switch
+XSPH HOLD CLKS HIN VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* REFERENCE LOAD
-XCREF REF VSSA sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6 $ per-slice share of the 2 pF hold cap plus wire
+* INPUT CAPACITORS
+* The hold capacitor is split over the 23 slices: each slice's HIN carries 1/23 of the
+* converter's 2.1 pF, and REF carries the same, so their kT/C and kick are alike.
+XCHIN HIN VSSA sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6 $ 92 fF, one slice's share of the hold capacitor
+XCREF REF VSSA sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6 $ equal to HIN's
 .ends

@@ -11,7 +11,6 @@ SLICES = ["A", "B"]
 TAP_LEVEL = 1.1                 # tap 128
 TAP_RESISTANCE = "64k"          # Thevenin resistance of the ladder at mid-string
 SOURCE_RESISTANCE = "10k"
-HOLD_SHARE = 9.12               # MIM side in um, two slices' share of the 2 pF hold capacitor
 TRIP = 0.8                      # CMP threshold in V, below the lowest supply's half rail
 
 # STROBE SCHEDULE (ns), half a clock period from the switch opening to the strobe
@@ -112,7 +111,7 @@ def deck(header, netlist, corner, vdd):
              "RTRACK track_drive track 2k",
              "XCAL tap128 HOLD cal VDDA 0 share_switch",
              "XSAMPLE vin HOLD track VDDA 0 share_switch",
-             f"XCHOLD HOLD 0 sky130_fd_pr__cap_mim_m3_1 w={HOLD_SHARE} l={HOLD_SHARE}",
+             "CHOLD_WIRE HOLD 0 10f $ each slice carries its share of the hold capacitor behind its switch",
              f".ic v(HOLD)={TAP_LEVEL}",
              "",
              "* STROBE",
