@@ -7,8 +7,11 @@ XSAMPLE VIN HOLD TRACK VDDA VSSA sampler_switch
 XCAL CALTAP HOLD CAL VDDA VSSA sampler_switch
 
 * HOLD CAPACITOR
-* None here: the 2.1 pF hold capacitor is split over the 23 comparator slices (XCHIN in
-* slice_core), each behind the switch that isolates its input for the strobe.
+* Half of the hold capacitance sits here and half in the 23 slices (XCHIN in slice_core),
+* behind the switches that isolate each slice's input for the strobe. This half keeps HOLD
+* stiff while those switches open and close, so their charge splits alike on HOLD and on the
+* taps.
+XHOLD HOLD VSSA sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3   ; 1 pF
 
 .ends sampler
 

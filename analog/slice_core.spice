@@ -146,8 +146,8 @@ XSNH HOLD strobe_b HIN VSSA sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as
 XSPH HOLD CLKS HIN VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * INPUT CAPACITORS
-* The hold capacitor is split over the 23 slices: each slice's HIN carries 1/23 of the
-* converter's 2.1 pF, and REF carries the same, so their kT/C and kick are alike.
-XCHIN HIN VSSA sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6 $ 92 fF, one slice's share of the hold capacitor
-XCREF REF VSSA sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6 $ equal to HIN's
+* HIN and REF carry equal capacitors, so their kT/C and kick are alike. The 23 HIN
+* capacitors are half of the hold capacitance, and the sampler holds the other half.
+XCHIN HIN VSSA sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 $ 46 fF, 0.3 mV rms kT/C against the 2.1 pF tracking load
+XCREF REF VSSA sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 $ equal to HIN's
 .ends
