@@ -45,6 +45,7 @@ TRACK_PITCH = 660
 GUARD_PITCH = 990           # guarded tracks and their shields, to keep their capacitance down
 SECTION_GAP = 5 * COLUMN    # keeps wells and implants of unlike sections apart
 CAP_CLEARANCE = 1500        # capm.2b: 1.2 um from the bottom plate to other met3
+CAP_GAP = 1000              # capm.2a between capacitors on one bottom plate
 BAND = 1700                 # one shielded li band between a row and its channel
 SPINE_STEP = 4 * COLUMN     # between the shielded spines of one slice
 NEUTRAL_SETBACK = 4 * COLUMN    # more for a device with its drain on both sides of a banded gate
@@ -60,22 +61,21 @@ ROWS = [[("OFFSET TRIM", r"XCH\d+")],
         [("OUTPUT LATCH", ALL), ("REGENERATION", ALL), ("PRECHARGE", ALL), ("STROBE PHASES", ALL),
          ("TAIL", ALL), ("NEUTRALISERS", r"XNH\d+"), ("INPUT PAIR", r"XM[HR]\d+"), ("INPUT PAIR", ALL),
          ("NEUTRALISERS", ALL)],
-        [("TAP SWITCHES", ALL), ("REFERENCE ISOLATION", r"XD.*"), ("REFERENCE ISOLATION", ALL)]]
+        [("TAP SWITCHES", ALL), ("INPUT ISOLATION", r"X\w+H"), ("INPUT ISOLATION", ALL)]]
 EXTRA_ROW = 2
 # Nets of slice_core that are shielded in the channels and spines, because a kick or an
 # unequal coupling on them is an offset.
-GUARDED = ["HOLD", "REF", "hold_drain", "ref_drain", "hold_out", "ref_out", "set", "reset"]
+GUARDED = ["REF", "HIN", "hold_drain", "ref_drain", "hold_out", "ref_out", "set", "reset"]
 # The two sides of each comparator. Their wires run in the same rows and their tracks in each
 # channel span the same length between the same shields, so that the wiring loads both alike.
 SIDES = [("hold_drain", "ref_drain"), ("hold_out", "ref_out"), ("set", "reset")]
-# REF floats on about 95 fF during the strobe, so a fraction of a fF from any moving net is an
-# offset, and HOLD floats while the other slices still decide, so its coupling to the two drains
-# must be equal. Each runs on li under a grounded met1 roof above its rows, and on met1 under a
-# met2 roof in a spine of its own, so that no other wire crosses or runs beside it. The first
-# band lies lowest and its spine farthest out. Devices with a terminal on a later band sit
-# farther from the spines than those on an earlier one, except in the input pair, where a later
-# band's gate rises on poly under the earlier band.
-BANDED = ["REF", "HOLD"]
+# REF and HIN float on about 95 fF each during the strobe, so a fraction of a fF from any moving
+# net is an offset, and the two must see alike coupling. Each runs on li under a grounded met1
+# roof above its rows, and on met1 under a met2 roof in a spine of its own, so that no other wire
+# crosses or runs beside it. The first band lies lowest and its spine farthest out. Devices with a
+# terminal on a later band sit farther from the spines than those on an earlier one, except in
+# the input pair, where a later band's gate rises on poly under the earlier band.
+BANDED = ["REF", "HIN"]
 SPINE_RESERVE = 4 * COLUMN + (len(BANDED) - 1) * SPINE_STEP     # room for the shielded spines of a slice
 SHIELD = "VSSA"
 MATCHED = [("INPUT PAIR", r"XM[HR]\d+"), ("OFFSET TRIM", r"XCH\d+"), ("OFFSET TRIM", r"XCR\d+")]
@@ -347,8 +347,9 @@ def draw_section(drawing, group, nets, x_feed, contact_right, banded):
     return terminals, last, max(tops)
 
 
-def draw_capacitor(drawing, x0, y0, width, length):
-    """MIM capacitor with a strip of bottom plate below it for the bottom plate's via3; returns both via3 sites."""
+def draw_capacitor(drawing, x0, y0, width, length, flipped=False):
+    """MIM capacitor with a strip of bottom plate below it for the bottom plate's via3; returns both via3 sites.
+    The top plate's via sits at the right, or at the left if flipped, and the bottom plate's at the other end."""
     capm_x0, capm_y0 = x0 + 140, y0 + 840
     capm_x1, capm_y1 = capm_x0 + width, capm_y0 + length
     drawing.box(MET3, x0, y0, capm_x1 + 140, capm_y1 + 140)
@@ -357,10 +358,29 @@ def draw_capacitor(drawing, x0, y0, width, length):
     for x in range(capm_x0 + 400, capm_x1 - 500, 800):
         for y in range(capm_y0 + 400, capm_y1 - 500, 800):
             drawing.box(VIA3, x, y, x + 200, y + 200)
-    bottom = (x0 + 400, y0 + 300)
+    top = (capm_x0 + 400 if flipped else capm_x1 - 400, capm_y0 + 400)
+    bottom = (capm_x1 + 140 - 400 if flipped else x0 + 400, y0 + 300)
     drawing.square(VIA3, *bottom, 100)
     drawing.box(MET4, bottom[0] - 165, bottom[1] - 165, bottom[0] + 165, bottom[1] + 165)
-    return {"top": (capm_x1 - 400, capm_y0 + 400), "bottom": bottom}
+    return {"top": top, "bottom": bottom}
+
+
+def banded_capacitor(device, spine, others):
+    """Bottom plate's left edge and side of a capacitor whose top plate via sits over its spine,
+    on the side away from the slice's other banded spines."""
+    width = nm(device.w)
+    if all(other > spine for other in others):
+        return spine - width + 260, False
+    if all(other < spine for other in others):
+        return spine - 540, True
+    raise SystemExit(f"no free side for the capacitor of the spine at {spine} nm")
+
+
+def capacitor_drops(cap_x, width, flipped):
+    """x of the top plate's and the bottom plate's via3."""
+    if flipped:
+        return cap_x + 540, cap_x + width - 120
+    return cap_x + width - 260, cap_x + 400
 
 
 def draw_band(drawing, stubs, spines, row_y, base, crossed):
@@ -551,13 +571,29 @@ def main():
     spines += [SHIELD] * (SHIELD not in spines)
     channels[SHIELD] = set(range(len(layout_rows)))
     left_width = max(width for number, _, _, _, width, _ in parts if number == 0)
-    spine_x = {}
-    for index, net in enumerate(spines):
-        if net:
-            spine_x.setdefault(net, []).append(left_width + SPINE_RESERVE + 2 * COLUMN + index * COLUMN)
-    right_start = left_width + (len(spines) + 3) * COLUMN + 2 * SPINE_RESERVE
-    band_x = [[left_width + 3 * COLUMN + (len(BANDED) - 1 - level) * SPINE_STEP,
-               right_start - 3 * COLUMN - (len(BANDED) - 1 - level) * SPINE_STEP] for level in range(len(BANDED))]
+
+    # A banded net's capacitor sits over its own spine, so the slices move apart until the
+    # capacitors that face each other across the middle clear by capm.2a.
+    for widening in range(200):
+        shift = widening * COLUMN
+        spine_x = {}
+        for index, net in enumerate(spines):
+            if net:
+                spine_x.setdefault(net, []).append(left_width + SPINE_RESERVE + 2 * COLUMN + index * COLUMN + shift)
+        right_start = left_width + (len(spines) + 3) * COLUMN + 2 * SPINE_RESERVE + 2 * shift
+        band_x = [[left_width + 3 * COLUMN + (len(BANDED) - 1 - level) * SPINE_STEP,
+                   right_start - 3 * COLUMN - (len(BANDED) - 1 - level) * SPINE_STEP] for level in range(len(BANDED))]
+        band_caps = {}          # index in caps: (left edge of the bottom plate, flipped)
+        for index, (device, top_net, _, number) in enumerate(caps):
+            if top_net in banded:
+                level = band_nets[number][top_net]
+                others = [band_x[other][number] for other in range(len(BANDED)) if other != level]
+                band_caps[index] = banded_capacitor(device, band_x[level][number], others)
+        extents = sorted((cap_x + 140, cap_x + 140 + nm(caps[index][0].w)) for index, (cap_x, _) in band_caps.items())
+        if all(right + CAP_GAP <= left for (_, right), (left, _) in zip(extents, extents[1:])):
+            break
+    else:
+        raise SystemExit("the banded nets' capacitors overlap")
 
     # PLACEMENT
     offsets = {}
@@ -573,24 +609,24 @@ def main():
                     (terminal.x + offsets[number, row], terminal.y, number, terminal.gate))
             else:
                 columns[row].append((terminal.x + offsets[number, row], terminal.y, terminal.net))
-    # Each capacitor is centred over its top plate's wires in the top row, then pushed right
-    # until its bottom plate clears the one before by capm.2b.
-    cap_sites, cap_end = [], None
-    for device, top_net, bottom_net, number in caps:
-        near = [x for x, _, net in columns[top_row] if net == top_net] or spine_x.get(top_net, [0])
-        cap_x = sum(near) // len(near) - nm(device.w) // 2
-        if top_net in banded:
-            cap_x = band_x[band_nets[number][top_net]][number] - nm(device.w) + 260
-            if cap_end is not None and cap_x < cap_end + 1500:
-                raise SystemExit(f"the capacitor on {top_net} overlaps the one before")
-        cap_x = max(cap_x, cap_end + 1500) if cap_end is not None else cap_x
-        cap_end = cap_x + nm(device.w) + 280
-        cap_sites.append((cap_x, {top_net: cap_x + 140 + nm(device.w) - 400, bottom_net: cap_x + 400}))
+    # A capacitor on a plain net is centred over its top plate's wires in the top row, then
+    # pushed right until its bottom plate clears the capacitors before it by capm.2b.
+    cap_sites = []          # (left edge of the bottom plate, flipped, {net: x of its via3})
+    cap_end = max((cap_x + nm(caps[index][0].w) + 280 for index, (cap_x, _) in band_caps.items()), default=None)
+    for index, (device, top_net, bottom_net, number) in enumerate(caps):
+        if index in band_caps:
+            cap_x, flipped = band_caps[index]
+        else:
+            near = [x for x, _, net in columns[top_row] if net == top_net] or spine_x.get(top_net, [0])
+            cap_x, flipped = sum(near) // len(near) - nm(device.w) // 2, False
+            cap_x = max(cap_x, cap_end + CAP_CLEARANCE) if cap_end is not None else cap_x
+            cap_end = cap_x + nm(device.w) + 280
+        cap_sites.append((cap_x, flipped, dict(zip((top_net, bottom_net), capacitor_drops(cap_x, nm(device.w), flipped)))))
     for row in range(len(layout_rows)):
         points = [(x, net) for x, _, net in columns[row]]
         points += [(x, net) for net, places in spine_x.items() if row in channels[net] for x in places]
         if row == top_row:
-            points += [(x, net) for _, drops in cap_sites for net, x in drops.items() if net not in banded]
+            points += [(x, net) for _, _, drops in cap_sites for net, x in drops.items() if net not in banded]
         for x, net in points:
             left, right = spans[row].get(net, (x, x))
             spans[row][net] = (min(left, x), max(right, x))
@@ -673,10 +709,14 @@ def main():
         for x in sorted(x for level in band_x for x in level if min(places) <= x <= max(places)):
             drawing.square(VIA2, x, join_y - 660, 100)
 
-    # REFERENCE CAPACITORS
+    # INPUT CAPACITORS
+    # Neighbouring capacitors on one bottom net share their bottom plate, which keeps capm.11
+    # between them.
     cap_bottom = pad_y + 300 + CAP_CLEARANCE
-    for (device, *_), (cap_x, drops) in zip(caps, cap_sites):
-        sites = draw_capacitor(drawing, cap_x, cap_bottom, nm(device.w), nm(device.l))
+    plates = []
+    for (device, _, bottom_net, _), (cap_x, flipped, drops) in zip(caps, cap_sites):
+        sites = draw_capacitor(drawing, cap_x, cap_bottom, nm(device.w), nm(device.l), flipped)
+        plates.append((cap_x, cap_x + nm(device.w) + 280, cap_bottom + nm(device.l) + 980, bottom_net))
         for (net, drop), (_, site_y) in zip(drops.items(), (sites["top"], sites["bottom"])):
             if net in banded:
                 drawing.box(MET4, drop - 165, pad_y + 135, drop + 165, site_y + 165)
@@ -684,6 +724,10 @@ def main():
             middle = max(centres[top_row][net])
             drawing.square(VIA3, drop, middle, 100)
             drawing.box(MET4, drop - 165, middle - 165, drop + 165, site_y + 165)
+    plates.sort()
+    for (_, right, top, net), (left, _, other_top, other_net) in zip(plates, plates[1:]):
+        if net == other_net and left - right < 2 * CAP_CLEARANCE:
+            drawing.box(MET3, right, cap_bottom, left, min(top, other_top))
 
     # PORT LABELS
     for port in pair_ports:

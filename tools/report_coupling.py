@@ -11,11 +11,14 @@ EXTRACTED = ROOT / "build/extracted/slice_pair.spice"
 # Nets of slice_core that swing during the strobe
 MOVING = ["CLKS", "strobe_b", "strobe_late", "common", "hold_drain", "ref_drain", "hold_out", "ref_out",
           "set", "reset", "CMP"]
-EACH_LIMIT = 0.05           # fF, from REF to any one moving net
-TOTAL_LIMIT = 0.2           # fF, from REF to all of them
-# HOLD is shared and floats while other slices decide, so only the difference of its coupling to
-# the two drains, which swing apart on a decision, is a kick.
-IMBALANCE_LIMIT = 0.05      # fF, |C(HOLD, ref_drain) - C(HOLD, hold_drain)| of each slice
+# HIN and REF float on about 95 fF each during the strobe, so coupling to a moving net is an offset
+# unless both take the same.
+FLOATING = ["HIN", "REF"]
+EACH_LIMIT = 0.05           # fF, from HIN or REF to any one moving net
+TOTAL_LIMIT = 0.2           # fF, from HIN or REF to all of them
+# HOLD is joined to HIN through the input switch during reset, and a wire from it must not load
+# HIN or REF apart from the switch.
+HOLD_LIMIT = 0.05           # fF, from HOLD to the HIN or REF of each slice
 # The two sides of each comparator: their wiring must load them alike, or the difference is an
 # offset that the trim has to take up.
 SIDES = [("hold_drain", "ref_drain"), ("hold_out", "ref_out"), ("set", "reset")]
@@ -77,7 +80,7 @@ def report_sides(path, slices):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Coupling of REF and HOLD to the nets that move during the strobe")
+    parser = argparse.ArgumentParser(description="Coupling of HIN and REF to the nets that move during the strobe")
     parser.add_argument("netlist", nargs="?", default=str(EXTRACTED))
     path = pathlib.Path(parser.parse_args().netlist)
     if not path.is_file():
@@ -89,39 +92,40 @@ def main():
     slices = read_pair(core_ports)
 
     # TABLE
-    victims = [("REF", pair_net(ports, name, "REF"), name) for name, ports in slices.items()]
-    victims += [("HOLD", "HOLD", name) for name in slices]
+    victims = [(kind, pair_net(ports, name, kind), name) for name, ports in slices.items() for kind in FLOATING]
     failed = False
     print(f"coupling in fF from {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
-    print(f"{'net':<12}" + "".join(f"{f'{name}.{kind}':>10}" for kind, _, name in victims))
+    heading = "".join(f"{f'{name}.{kind}':>10}" for kind, _, name in victims)
+    print(f"{'net':<12}{heading}" + "".join(f"{f'{name}.diff':>10}" for name in slices))
     table = {}
     for net in MOVING:
         row = [couplings.get(frozenset((victim, pair_net(slices[name], name, net))), 0.0)
                for _, victim, name in victims]
         table[net] = row
-        print(f"{net:<12}" + "".join(f"{value:10.3f}" for value in row))
+        differences = [row[2 * index] - row[2 * index + 1] for index in range(len(slices))]
+        print(f"{net:<12}" + "".join(f"{value:10.3f}" for value in row)
+              + "".join(f"{value:+10.3f}" for value in differences))
     totals = [sum(row[index] for row in table.values()) for index in range(len(victims))]
-    print(f"{'total':<12}" + "".join(f"{value:10.3f}" for value in totals))
+    differences = [totals[2 * index] - totals[2 * index + 1] for index in range(len(slices))]
+    print(f"{'total':<12}" + "".join(f"{value:10.3f}" for value in totals)
+          + "".join(f"{value:+10.3f}" for value in differences))
 
-    # LIMITS ON REF
+    # LIMITS ON HIN AND REF
     for index, (kind, _, name) in enumerate(victims):
-        if kind != "REF":
-            continue
         over = [net for net in MOVING if table[net][index] > EACH_LIMIT]
         if over or totals[index] > TOTAL_LIMIT:
             failed = True
-            print(f"{name}.REF over the limits ({EACH_LIMIT} fF each, {TOTAL_LIMIT} fF in all): "
+            print(f"{name}.{kind} over the limits ({EACH_LIMIT} fF each, {TOTAL_LIMIT} fF in all): "
                   + ", ".join(over or ["total"]))
 
-    # DRAIN BALANCE OF HOLD
-    for index, (kind, _, name) in enumerate(victims):
-        if kind != "HOLD":
-            continue
-        imbalance = table["ref_drain"][index] - table["hold_drain"][index]
-        print(f"{name}.HOLD drain imbalance {imbalance:+.3f} fF")
-        if abs(imbalance) > IMBALANCE_LIMIT:
+    # HOLD AGAINST HIN AND REF
+    print(f"\n{'HOLD to':<12}{heading}")
+    row = [couplings.get(frozenset(("HOLD", victim)), 0.0) for _, victim, _ in victims]
+    print(f"{'':<12}" + "".join(f"{value:10.3f}" for value in row))
+    for (kind, _, name), value in zip(victims, row):
+        if value > HOLD_LIMIT:
             failed = True
-            print(f"{name}.HOLD over the limit ({IMBALANCE_LIMIT} fF between ref_drain and hold_drain)")
+            print(f"HOLD to {name}.{kind} over the limit ({HOLD_LIMIT} fF)")
 
     # BALANCE OF THE TWO SIDES
     failed |= report_sides(path, slices)
