@@ -49,6 +49,7 @@ CAP_GAP = 1000              # capm.2a between capacitors on one bottom plate
 BAND = 1700                 # one shielded li band between a row and its channel
 SPINE_STEP = 4 * COLUMN     # between the shielded spines of one slice
 NEUTRAL_SETBACK = 4 * COLUMN    # more for a device with its drain on both sides of a banded gate
+SWITCH_SETBACK = 6 * COLUMN     # more for an input switch, whose far side (HOLD) moves while HIN floats
 
 # PLACEMENT ORDER
 # Rows of each slice, bottom up, each a list of (section of slice_core, device names) from the
@@ -249,6 +250,8 @@ def draw_device(drawing, device, nets, x0, contact=True, banded=()):
     drain, gate, source = (nets[net] for net in device.nets[:3])
     if {drain, gate, source} & set(banded):
         pitch += 4 * COLUMN     # keeps the contacts of a banded net's device away from its gate
+    if {drain, source} & set(banded) and gate not in banded:
+        pitch += SWITCH_SETBACK
     if gate in banded and drain == source:
         # A neutraliser's gate sees its drain on both sides, so its contacts sit farther out than
         # the input pair's, which levels the gate's coupling to the two drains.
@@ -657,6 +660,10 @@ def main():
         tracks.update({net: [2 * index + 1] for index, net in enumerate(stack)})
         plain = {net: span for net, span in spans[row].items() if net not in guarded and net != SHIELD}
         tracks.update({net: [index + 2 * len(stack) + 1] for net, index in assign_tracks(plain).items()})
+        # A VSSA track tops a channel under a row with banded terminals, so that the plain tracks
+        # stay off the row's HIN and REF contacts.
+        if row + 1 < len(layout_rows) and any(stubs[row + 1]):
+            tracks[SHIELD].append(max(index for indices in tracks.values() for index in indices) + 1)
         shielded = [spans[row][net] for net in stack + [SHIELD]]
         spans[row][SHIELD] = (min(left for left, _ in shielded), max(right for _, right in shielded))
         guard_top = channel + TRACK_WIDTH // 2 + 2 * len(stack) * GUARD_PITCH
