@@ -1,10 +1,49 @@
 .subckt sampler VIN HOLD CALTAP TRACK CAL VDDA VSSA
 
-* SWITCHES
-* The calibration switch is an exact copy of the sampling switch, so a calibration strobe
-* sees the same pedestal as a real sample.
+* SAMPLING SWITCH
 XSAMPLE VIN HOLD TRACK VDDA VSSA sampler_switch
-XCAL CALTAP HOLD CAL VDDA VSSA sampler_switch
+
+* CALIBRATION SWITCH
+* A T-switch. Its HOLD side is an exact copy of the sampling switch, so a calibration strobe
+* sees the pedestal of a real sample. The stopper joins tap 128 to the middle node, and the tie
+* holds the middle node at HOLD through every conversion, so the copy never has a voltage across
+* it and only the stopper's long channel is left to leak.
+XCOPY MIDDLE HOLD CAL VDDA VSSA sampler_switch
+XSTOPPER CALTAP STOPB MIDDLE VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; 31 kOhm at 1.1 V at ss_cold; at 0.25 um the channel leaks 0.5 pA at ff, 1.62 V, 125 C, where 0.15 um leaks 8 nA
+XTIEN MIDDLE TIE HOLD VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; only the middle node to move in 1 us of tracking
+XTIEP MIDDLE TIEB HOLD VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; middle-node capacitance that matches the calibration pedestal to a sample's at every corner
+
+* LEAKAGE RETURN
+* Always off. Its well junctions return part of the current that the nfet junctions on HOLD
+* draw at 125 C, about 170 pA at both ends of the range.
+XRETURN HOLD VDDA HOLD VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* STOPPER DELAY
+* The stopper opens about 4 ns after the copy, so the copy opens against a driven middle
+* node as the sampling switch does against VIN.
+XDELAY1N DELAY1 CAL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum, light load on CAL
+XDELAY1P DELAY1 CAL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDELAY2N DELAY2 DELAY1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; long channels, some nanoseconds at ff_hot
+XDELAY2P DELAY2 DELAY1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDELAY3N DELAY3 DELAY2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDELAY3P DELAY3 DELAY2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDELAY4N DELAY4 DELAY3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDELAY4P DELAY4 DELAY3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSTOPBN STOPB DELAY4 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; edge timing is not critical here
+XSTOPBP STOPB DELAY4 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* TIE LATCH
+* NOR latch set by TRACK and reset by CAL. The tie opens one gate after CAL rises and closes
+* only when TRACK next rises. Closing it at the fall of CAL would share the middle node's
+* charge with HOLD before the calibration strobe.
+XRESETNA TIE CAL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum gates throughout
+XRESETNB TIE TIEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRESETPA RESETSTACK CAL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRESETPB TIE TIEB RESETSTACK VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSETNA TIEB TRACK VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSETNB TIEB TIE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSETPA SETSTACK TRACK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSETPB TIEB TIE SETSTACK VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * HOLD CAPACITOR
 * Half of the hold capacitance sits here and half in the 23 slices (XCHIN in slice_core),
