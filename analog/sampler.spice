@@ -46,11 +46,8 @@ XSETPA SETSTACK TRACK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 
 XSETPB TIEB TIE SETSTACK VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * HOLD CAPACITOR
-* Half of the hold capacitance sits here and half in the 23 slices (XCHIN in slice_core),
-* behind the switches that isolate each slice's input for the strobe. This half keeps HOLD
-* stiff while those switches open and close, so their charge splits alike on HOLD and on the
-* taps.
-XHOLD HOLD VSSA sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3   ; 1 pF
+* None here. The 2.1 pF hold capacitor is split over the 23 comparator slices (XCHIN in
+* slice_core), each behind the switch that isolates its input for the strobe.
 
 .ends sampler
 

@@ -140,14 +140,15 @@ XSPK FK SELKB tap VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * strobe. The two switches and the two capacitors are alike, so the pair sees equal injection
 * and equal kick on both gates, and a slice that decides late no longer sees the kick of the
 * others on HOLD (design review V3).
-XSNI tap strobe_b REF VSSA sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt: a standard nfet reached 1.2 MOhm near 0.88 V at ss_cold
+XSNI tap strobe_b REF VSSA sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ lvt: a standard nfet reached 1.2 MOhm near 0.88 V at ss_cold
 XSPI tap CLKS REF VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSNH HOLD strobe_b HIN VSSA sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the reference switch, narrow: its junctions leak from HOLD at ff_hot
+XSNH HOLD strobe_b HIN VSSA sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of the reference switch
 XSPH HOLD CLKS HIN VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * INPUT CAPACITORS
-* HIN and REF carry equal capacitors, so their kT/C and kick are alike. The 23 HIN
-* capacitors are half of the hold capacitance, and the sampler holds the other half.
-XCHIN HIN VSSA sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 $ 46 fF, 0.3 mV rms kT/C against the 2.1 pF tracking load
-XCREF REF VSSA sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 $ equal to HIN's
+* The hold capacitor is split over the 23 slices. HIN carries one slice's share and REF the
+* same, so their kT/C and kick are alike. With half as much on each, the common-mode kick of a
+* strobe reached 0.6 V and turned any difference between the two nodes into tens of mV.
+XCHIN HIN VSSA sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6 $ 92 fF, one slice's share of the 2.1 pF hold capacitor
+XCREF REF VSSA sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6 $ equal to HIN's
 .ends

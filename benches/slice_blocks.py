@@ -129,7 +129,7 @@ def slice_deck(index, header, netlist, corner):
               "XTRACKCP track_b track VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
               "XSAMPLEN hold_input track HOLD 0 sky130_fd_pr__nfet_01v8_lvt w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ 11 um / 23",
               "XSAMPLEP hold_input track_b HOLD VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 8 um / 23, held at the minimum width",
-              "XCHOLD HOLD 0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 $ 1 pF / 23, the sampler's share",
+              "CHOLD_WIRE HOLD 0 5f $ the slice carries its share of the hold capacitor behind its switch",
               "",
               "* The default tolerance and a 2.5 ns step move ff_hot thresholds by up to 1.5 mV.",
               ".options reltol=1e-4",

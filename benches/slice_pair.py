@@ -111,7 +111,7 @@ def deck(header, netlist, corner, vdd):
              "RTRACK track_drive track 2k",
              "XCAL tap128 HOLD cal VDDA 0 share_switch",
              "XSAMPLE vin HOLD track VDDA 0 share_switch",
-             "XCHOLD HOLD 0 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 1 pF x 2/23, the sampler's share",
+             "CHOLD_WIRE HOLD 0 10f $ each slice carries its share of the hold capacitor behind its switch",
              f".ic v(HOLD)={TAP_LEVEL}",
              "",
              "* STROBE",
