@@ -67,13 +67,14 @@ with `signoff sim benches/crossed.toml droop` at the four corners.
      - 1.11 / 1.55
      - 0.005
 
-At ff_hot_low_supply the droop at 1.5 V is 3.8 mV against the specification's 0.8 mV. HOLD
-falls towards tap 128 through the calibration switch, whose pfet sees its gate only 0.12 V
-above its source when the supply is 1.62 V and HOLD holds 1.5 V, so at 125 C it leaks
-about 3 nA. The case is kept as the row droop_low_supply in signoff/sirocco.toml, with its
-own corner, and stands in signoff/pending until it is mended. A longer or stacked pfet in
-the calibration switch, or a calibration switch of nfets alone (tap 128 always sits near
-1.1 V), would remove it.
+At ff_hot_low_supply the droop at 1.5 V was 3.8 mV against the specification's 0.8 mV.
+HOLD fell towards tap 128 through the calibration switch, whose pfet saw its gate only
+0.12 V above its source when the supply is 1.62 V and HOLD holds 1.5 V, so at 125 C it
+leaked about 3 nA. The case is kept as the row droop_low_supply in signoff/sirocco.toml,
+with its own corner. The calibration switch is now a T-switch (doc/failures.rst), and with
+the slices' isolated inputs the droop deck gives 0.46 and 0.50 mV at 0.7 V and 1.5 V there
+(`signoff sim signoff/sirocco.toml droop --corner ff_hot_low_supply --schematic`, commit
+818fa46, schematic pair). The table above was run before both changes.
 
 Comparator slice
 ----------------

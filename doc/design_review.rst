@@ -170,8 +170,9 @@ through by hand. These findings changed the design as follows.
        and 9 to 11: 0.27, 0.073, 0.021, 0.039, 0.038 and 0.029 mV at the strobe. Window 4
        misses the 0.1 mV budget, because the reference isolation switch (0.84/0.15 um
        nfet_01v8 with a pfet) measures up to 1.2 MOhm near 0.88 V; an lvt nfet there gave
-       0.11 mV. Listed in signoff/pending. convert at tt and ss_cold reads the 47.5 LSB
-       input as 47.
+       0.11 mV. That switch is now a 1.5/0.15 um lvt nfet with the pfet, and the settling
+       run was not repeated with it (listed in signoff/pending). convert at tt and ss_cold
+       reads the 47.5 LSB input as 47.
    * - V3
      - serious
      - The comparators far from the input decide first, and their decision-dependent kick
@@ -180,19 +181,18 @@ through by hand. These findings changed the design as follows.
        many.
      - Matched neutralisers on every input pair (XNH1, XNH2 on the HOLD side, XNR1, XNR2
        on the reference side, 2/0.45 um nfet_01v8_lvt with drain and source on the opposite
-       drain). They halve the shift but leave most of it, because each pair's gate charge
-       follows its common source node, which sits between HOLD and its reference, so the
-       23 slices pull the floating HOLD towards the mean of their references while each
-       isolated reference follows only its own pair. Isolating each slice's HOLD input as
-       its reference is isolated brought the shift to 0.012 mV at tt and 0.002 mV at
-       ss_cold on a scratch netlist; it is not in yet, because it adds about 2.3 pF to the
-       tracking load and a second kT/C sample, and the sampler's pedestal cancellation must
-       be reworked with it.
-     - A 23-slice block run on one floating HOLD through the real sampler, ladder and
-       drivers, window 7, on scratch decks (not committed). Threshold shift of the
-       comparator at HOLD between t = 2 and t = 21: more than 5.5 mV with the landed
-       slice, 3.1 mV with neutralisers (tt), against 0.3 mV. Open, and listed in
-       signoff/pending.
+       drain) halved the shift but left most of it, because each pair's gate charge follows
+       its common source node. Each slice now isolates its own input (HIN) from HOLD for the
+       strobe with a copy of its reference switch (1.5/0.15 um lvt nfet, 0.84/0.15 um pfet),
+       and HIN carries the slice's share of the hold capacitor (92 fF, as REF), so a
+       comparator never sees the others' decisions. The sampler has no capacitor of its
+       own.
+     - A 23-slice block run on scratch decks (not committed) before the isolation: 5.5 mV
+       with the landed slice and 3.1 mV with neutralisers (tt) against 0.3 mV; a scratch
+       netlist with isolated inputs gave 0.012 mV. The block run was not repeated on the
+       final netlists (listed in signoff/pending). convert at tt with 23 schematic slices
+       reads inputs at t = 3, 4, 19 and 20 exactly (scratch configuration, commit
+       ee8038f).
    * - V4
      - serious
      - One convert run took 1,479 s of ngspice CPU at ss_cold against 600 s, and the whole

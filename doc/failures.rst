@@ -35,6 +35,30 @@ Pedestal wrong at default tolerances
    With ngspice's default tolerances the pedestal came out -1.4 mV instead of the converged
    -0.48 mV. The droop deck sets reltol=1e-4, vntol=1e-9, abstol=1e-15 and chgtol=1e-17.
 
+Calibration switch leaking at the fast corner with the low supply
+   At ff, 1.62 V and 125 C, with HOLD at 1.5 V and tap 128 at 1.1 V, the calibration
+   switch's pfet had its gate only 0.12 V above its source and leaked about 3 nA, a droop of
+   3.8 mV. The calibration switch is now a T-switch. Its HOLD side is still the exact copy of
+   the sampling switch, a 12/0.25 um pfet stopper joins tap 128 to the middle node, and a tie
+   holds the middle node at HOLD through every conversion, so the copy never has a voltage
+   across it. The droop deck then gave 0.47 and 0.65 mV at that corner and 0.50 and 0.61 mV
+   at ff_hot (helper block runs with a 1 pF central capacitor, before the return to 92 fF
+   inputs).
+
+Stopper too weak or too narrow
+   A 1/1 um pfet stopper measured 1.8 MOhm at 1.1 V at ss_cold, so calibration could not
+   settle, and a 0.15 um channel leaks 1.2 nA per um at ff, 1.62 V, 125 C. At 0.25 um the
+   channel leakage is negligible. A 3/0.25 um stopper measured 85 kOhm, not the 35 kOhm
+   scaled from a wider one, and left 0.24 mV at ss_cold in the calibration pedestal; at
+   12 um it leaves 0.015 mV.
+
+The exact copy never matched a sample
+   The old calibration switch sat between HOLD and tap 128, which carries about 1 pF of
+   reference nodes, while the sampling switch sees VIN behind 10 kOhm and about 45 fF, and
+   their pedestals differed by 0.67 mV at tt. The T-switch's small middle node, with the tie
+   pfet's width set by a pedestal block run, brings the difference to 0.061 mV or less at tt,
+   ss_cold and ff_hot.
+
 Drivers
 -------
 
@@ -92,22 +116,49 @@ Floating source node of the pair
    gate-source capacitance. A pfet now pulls the common source to VDDA during reset, and the
    droop deck gives 0.06 mV.
 
-Neutralisers leave most of the kick against the number of ones (open)
-   With HOLD held and the reference moved, each slice draws a charge from HOLD in
-   proportion to the difference of its inputs, about 11 fF before neutralising and 4.5 fF
-   after. It comes from the pair's gate charge following the common source node, not from
-   the drains. The 23 slices pull the floating HOLD towards the mean of their references
-   while each isolated reference follows only its own pair, which spreads the fine
-   thresholds about the window centre by 3.1 mV between t = 2 and t = 21 at tt. Isolating
-   each slice's HOLD input as its reference is isolated gave 0.012 mV on a scratch netlist,
-   and waits for the sampler to be reworked with it.
+Neutralisers leave most of the kick against the number of ones
+   With HOLD held and the reference moved, each slice drew a charge from HOLD in proportion
+   to the difference of its inputs, about 11 fF before neutralising and 4.5 fF after. It
+   comes from the pair's gate charge following the common source node, not from the drains.
+   The 23 slices pulled the floating HOLD towards the mean of their references while each
+   isolated reference followed only its own pair, which spread the fine thresholds about
+   the window centre by 3.1 mV between t = 2 and t = 21 at tt. Each slice now isolates its
+   own input (HIN) from HOLD for the strobe, as it isolates REF from its tap, and carries
+   its share of the hold capacitor on HIN. A convert run at tt with 23 schematic slices
+   (scratch configuration, commit ee8038f) then read all six inputs exactly, with every
+   comparator at trim code 69.
+
+Half the input capacitance with a central hold capacitor
+   To keep HOLD stiff while the 23 input switches open, we tried 1 pF on HOLD with 46 fF on
+   each HIN and REF. The pair's common node falls from VDDA to ground in every strobe, and
+   on 46 fF that kicked HIN and REF down by about 0.6 V in common mode, so any difference
+   between the two nodes became tens of mV: the drawn pair trimmed to code 127 in the pair
+   bench (10.2 mV left at tt). Each input node carries 92 fF again and HOLD has no
+   capacitor of its own.
+
+Delayed closing of the input switches
+   A switch that closes on a node still carrying the decision's kick draws a different
+   channel charge from the one it gave at opening. We gated the input switches with
+   NOR(CLKS, late strobe) so that they would close after the common node had recovered, with
+   the tail moved two stages later. At ff_hot the switches were still conducting when the
+   tail turned on, within the slow CLKS edge, and the droop at 0.7 V was 8.4 to 8.9 mV, so
+   the gating was dropped. The droop that led us to try it came from the layout (below).
+
+Junction leakage of the input switches
+   The 23 lvt input switches put about 20 um2 more nfet junction on HOLD, and the droop at
+   ff_hot rose from 0.42 to 0.84 mV (junction leakage of about 44 pA/um2 at 125 C, fitted
+   from the two runs). Narrowing the nfets to 0.84 um was tried and dropped with the 46 fF
+   inputs. The sampler now carries a leakage-return pfet whose well junctions return part of
+   the current (below).
 
 Reference settling in window 4 at ss_cold
    The reference isolation switch (0.84/0.15 um nfet_01v8 with a pfet) reaches 1.2 MOhm near
-   0.88 V at ss_cold, so each reference node lags its tap by 130 to 190 ns and window 4
-   ends 0.27 mV off. An lvt nfet gave 0.11 mV. The string itself also settles about twice
-   as slowly as its Thevenin resistance times the 23 reference nodes, because the wire and
-   off-switch capacitance of all 255 taps settles with it. Open.
+   0.88 V at ss_cold, so each reference node lagged its tap by 130 to 190 ns and window 4
+   ended 0.27 mV off. An lvt nfet of the same size gave 0.11 mV. The switch is now a
+   1.5/0.15 um lvt nfet with the pfet, the same as the new HIN switch; the tap-settling run
+   was not repeated with it. The string itself also settles about twice as slowly as its
+   Thevenin resistance times the 23 reference nodes, because the wire and off-switch
+   capacitance of all 255 taps settles with it.
 
 Strobe glitch at the rising clock edge
    EN changes about 1.4 ns after the rising clock edge and the clock edge takes 2 ns, so the
@@ -154,19 +205,39 @@ Whole switches on the pair bench's share of HOLD
    and the schematic pair alike (up to 12.8 mV after trim). The bench now uses the sampler's
    gate scaled to two slices' share, and the pair reads 0.28 mV or less at tt.
 
-Drawn pair far off in the whole converter (open)
-   In convert at tt and ss_cold both drawn comparators end calibration at trim code 0 while
-   the 21 schematic comparators end at 81 to 85, and both read 0 when HOLD is 25 mV above
-   their taps, so the inputs near taps 128 and 144 convert up to 28 LSB off. The drawn
-   comparators carry 50 to 70 fF of wiring on each drain and 35 to 40 fF on each output,
-   which the schematic slice does not have, so they decide later than the 21 schematic
-   ones and are still deciding when those have kicked the shared HOLD, which their isolated
-   reference nodes never see. A convert run at tt with schematic slices 11 and 12 given
-   60 fF on each drain, 35 fF on each output and 25 fF on each latch input reproduced it
-   (trim code 0 for both, 126, 222 and 250 for 128.5, 224.5 and 252.5 LSB). The fix is the
-   per-slice HOLD isolation of the kick finding, which makes each comparator blind to the
-   others' decisions, together with estimated internal loads on the schematic slice.
-   Listed in signoff/pending.
+Drawn pair far off in the whole converter
+   In convert at tt and ss_cold both drawn comparators ended calibration at trim code 0 while
+   the 21 schematic comparators ended at 81 to 85, so the inputs near taps 128 and 144
+   converted up to 28 LSB off. The drawn comparators carry 50 to 70 fF of wiring on each
+   drain and 35 to 40 fF on each output, so they decided later than the 21 schematic ones and
+   were still deciding when those had kicked the shared HOLD. A convert run at tt with
+   schematic slices 11 and 12 given 60 fF on each drain, 35 fF on each output and 25 fF on
+   each latch input reproduced it. With each slice's input isolated for the strobe, the
+   drawn comparators trim to codes 95 to 111 in convert at tt (commit 818fa46, three
+   samples and the typical run), within the range, and read within 0.6 mV after trim.
+
+Capacitors of the redrawn pair overlapping
+   With two banded nets in each slice, the script placed each capacitor to the left of its
+   own spine, and the HIN and REF capacitors overlapped. Each capacitor now extends away
+   from the slice's other spine, and the two of a slice share one bottom plate (capm.11).
+
+HOLD coupled to HIN through the switch's own contacts
+   HOLD coupled 0.066 fF to each slice's HIN through the input switch's contacts. A switch
+   into HIN or REF now has its contacts set 2.9 um farther apart (0.046 fF). The setback
+   makes each switch diffusion about ten times the schematic's (4.4 um2 in the extracted
+   netlist), on HIN and REF alike.
+
+HOLD left unshielded in the redrawn pair
+   Once HIN took HOLD's band, HOLD ran as an ordinary track beside CLKS (8.57 fF) and SELB0
+   (9.23 fF). HOLD holds the sample on 2.1 pF for 2.5 us, and SELB0 falls at the window
+   change for inputs near 0.7 V, so the droop deck with the drawn pair gave 7.5 to 8.4 mV at
+   0.7 V and ff_hot against 0.50 mV with the schematic pair, and the 3.5 LSB input read 1 in
+   convert at tt. HOLD is now a guarded net again.
+
+HIN and REF wired unequally
+   The redrawn pair gave each HIN 45 fF of wiring against 38 to 39 fF on REF. A strobe kicks
+   both by about 0.3 V in common mode, so the difference left the drawn comparators about
+   15 mV off before trim (codes 95 to 111 against about 70). Their wiring is now drawn alike.
 
 Whole converter
 ---------------

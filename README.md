@@ -7,7 +7,7 @@ supply and -40 C to 125 C, in four cycles of a 1 MHz clock. The analog core is c
 dynamic, and it trims the offset of every comparator at power-up.
 
 ```
- VIN --10k-- [sampler + Chold] --HOLD--------------------+
+ VIN --10k-- [sampler] ----------HOLD--------------------+
                  ^ TRACK, CAL   (CAL ties HOLD to tap 128)|
                  |                                        v
  VREFP -- [ladder: 256 x res_high_po] -- taps 1..255 --> [bank: 23 slices] --CMP[22:0]--+
@@ -29,9 +29,9 @@ corrected.
 
 | Block | File | Contents |
 |---|---|---|
-| sampler | analog/sampler.spice | transmission gate of an 11/0.15 um nfet_01v8_lvt and an 8/0.15 um pfet_01v8 with charge dummies, an identical calibration switch from tap 128, 2 pF of cap_mim_m3_1 |
+| sampler | analog/sampler.spice | transmission gate of an 11/0.15 um nfet_01v8_lvt and an 8/0.15 um pfet_01v8 with charge dummies, and a calibration T-switch from tap 128 whose HOLD side is an exact copy of it |
 | ladder | analog/ladder.spice | 256 res_high_po units of about 500 Ohm, 2.85 um wide, and an end dummy at each end (generated) |
-| slice_core | analog/slice_core.spice | StrongARM with an nfet_01v8_lvt pair and matched neutralisers, a mirrored tail current, a 7-bit MOS-capacitor trim, 18 lvt transmission-gate tap switches, an isolated reference node and an SR latch |
+| slice_core | analog/slice_core.spice | StrongARM with an nfet_01v8_lvt pair and matched neutralisers, a mirrored tail current, a 7-bit MOS-capacitor trim, 18 lvt transmission-gate tap switches, an SR latch, and both inputs isolated for the strobe, each on 92 fF of cap_mim_m3_1 (the input side's 23 capacitors are the 2.1 pF hold capacitor) |
 | slice | analog/slice.spice | slice_core with estimated wire loads |
 | slice_pair | analog/slice_pair.spice, tools/draw_slice_pair.py | slices 11 and 12 as drawn side by side, input pairs in common centroid with end dummies; the script writes build/gds/slice_pair.gds |
 | drivers | analog/drivers.spice | select-line buffers of both polarities, strobe gating, the tail bias VB |
