@@ -79,6 +79,11 @@ SIDES = [("hold_drain", "ref_drain"), ("hold_out", "ref_out"), ("set", "reset")]
 BANDED = ["REF", "HIN"]
 SPINE_RESERVE = 4 * COLUMN + (len(BANDED) - 1) * SPINE_STEP     # room for the shielded spines of a slice
 SHIELD = "VSSA"
+# HOLD keeps the sample on 2.1 pF through the conversion while CLKS and the select lines switch,
+# and 9 fF from a channel neighbour moved it by 8 mV. Each HOLD contact therefore rises on met2
+# over the bands' grounded roofs, then on met1 under a grounded met2 roof through the channels, to
+# a met3 join above them. No moving net runs beside it or crosses it.
+RISEN = ["HOLD"]
 MATCHED = [("INPUT PAIR", r"XM[HR]\d+"), ("OFFSET TRIM", r"XCH\d+"), ("OFFSET TRIM", r"XCR\d+")]
 
 
@@ -463,6 +468,26 @@ def draw_spine(drawing, x, base, pad_y, shields, pad=True):
     drawing.square(VIA3, x, pad_y + 300, 100)
 
 
+def draw_riser(drawing, x, lift, join_y, shields):
+    """A risen net on met1 from its landing at lift up to a via stack at join_y, between grounded
+    met1 and under a grounded met2 roof that the VSSA tracks it passes under hold down."""
+    drawing.box(MET1, x - 150, lift - 160, x + 150, join_y + 165)
+    roof_bottom = lift + 330
+    for side in (-1, 1):
+        drawing.box(MET1, x + side * 440, lift - 160, x + side * 740, join_y - 360)
+        for y in range(roof_bottom + 260, join_y - 600, 1500):
+            drawing.square(VIA1, x + side * 590, y, 75)
+    drawing.box(MET2, x - 800, roof_bottom, x + 800, join_y - 360)
+    if not any(roof_bottom + 200 < middle < join_y - 600 for middle in shields):
+        raise SystemExit(f"no VSSA track crosses the riser at {x} nm")
+    for middle in shields:
+        if roof_bottom + 200 < middle < join_y - 600:
+            drawing.square(VIA2, x, middle, 100)
+    drawing.square(VIA1, x, join_y, 75)
+    drawing.square(MET2, x, join_y, 190)
+    drawing.square(VIA2, x, join_y, 100)
+
+
 def draw_bands(drawing, stubs, band_x, row, row_y, base):
     """The bands of one row, bottom up. A later band's stub that rises within an earlier band's reach
     goes on poly if it is a gate; an earlier band opens its roof where a later band's spine, begun in
@@ -551,10 +576,11 @@ def main():
     guarded = list(dict.fromkeys([net for net in guarded if not any(net in pair for pair in side_nets)]
                                  + [net for pair in side_nets for net in pair]))
     partners = {net: pair for pair in side_nets for net in pair}
+    risen = {ports.get(net, f"{name}_{net}") for net in RISEN for name, ports in slices.items()}
     channels = {}
     for number, row, _, terminals, _, _ in parts:
         for terminal in terminals:
-            if not terminal.bare:
+            if not terminal.bare and terminal.net not in risen:
                 channels.setdefault(terminal.net, set()).add(row)
     for _, top_net, bottom_net, _ in caps:
         for net in (top_net, bottom_net):
@@ -604,12 +630,15 @@ def main():
         offsets[number, row] = left_width - width if number == 0 else right_start
     spans = [{} for _ in layout_rows]
     columns = [[] for _ in layout_rows]     # (x, y of via1, net) in the row's own y
+    risers = [[] for _ in layout_rows]      # (x, y of via1, net) in the row's own y
     stubs = [[[] for _ in BANDED] for _ in layout_rows]     # by band: (x, li top, slice number, gate)
     for number, row, part, terminals, width, _ in parts:
         for terminal in terminals:
             if terminal.bare:
                 stubs[row][band_nets[number][terminal.net]].append(
                     (terminal.x + offsets[number, row], terminal.y, number, terminal.gate))
+            elif terminal.net in risen:
+                risers[row].append((terminal.x + offsets[number, row], terminal.y, terminal.net))
             else:
                 columns[row].append((terminal.x + offsets[number, row], terminal.y, terminal.net))
     # A capacitor on a plain net is centred over its top plate's wires in the top row, then
@@ -628,6 +657,7 @@ def main():
     for row in range(len(layout_rows)):
         points = [(x, net) for x, _, net in columns[row]]
         points += [(x, net) for net, places in spine_x.items() if row in channels[net] for x in places]
+        points += [(x, SHIELD) for later in range(row, len(layout_rows)) for x, _, _ in risers[later]]
         if row == top_row:
             points += [(x, net) for _, _, drops in cap_sites for net, x in drops.items() if net not in banded]
         for x, net in points:
@@ -644,7 +674,7 @@ def main():
     # Each guarded net has a track of its own between two VSSA tracks, which every VSSA wire of
     # the channel joins, at the foot of the channel, so that its wires run short beside others.
     # The plain nets share the tracks above by the left-edge rule.
-    y, centres, channel_tops, band_tracks = 0, [], [], {}
+    y, centres, channel_tops, band_tracks, rise_starts = 0, [], [], {}, []
     for row in range(len(layout_rows)):
         height = max(top for _, placed_row, _, _, _, top in parts if placed_row == row)
         for number, placed_row, part, _, _, _ in parts:
@@ -680,6 +710,14 @@ def main():
             drawing.box(MET2, x - 140, y + via_y - 160, x + 140, reach + 185)
             for middle in centres[row][net]:
                 drawing.square(VIA2, x, middle, 100)
+        # A riser's met2 lands on met1 above the bands, below the channel
+        for x, via_y, net in risers[row]:
+            lift = channel - 500
+            drawing.box(MET2, x - 140, y + via_y - 160, x + 140, lift + 185)
+            for side in (-1, 1):
+                drawing.box(MET2, x + side * 440, y + via_y - 160, x + side * 800, lift + 330)
+            drawing.square(VIA1, x, lift, 75)
+            rise_starts.append((x, lift, row, net))
         channel_tops.append(max(middle for places in centres[row].values() for middle in places) + TRACK_PITCH)
         y = channel_tops[-1] + 600
     for net, places in spine_x.items():
@@ -693,7 +731,7 @@ def main():
     # A banded net that both slices share ends on a met3 wire above the channels, which joins its
     # spines over the other spines' met2 roofs.
     join_y = channel_tops[-1] + 860
-    pad_y = join_y + 1200
+    pad_y = join_y + 1800
     joins = {}
     for level, places in enumerate(band_x):
         first = min((row for row in band_tracks if stubs[row][level]), default=None)
@@ -709,12 +747,22 @@ def main():
             draw_spine(drawing, x, band_tracks[first] + level * BAND, join_y if shared else pad_y, shields, not shared)
             if shared:
                 joins.setdefault(net, []).append(x)
-    # A VSSA met3 wire below the join, held down by the spines' roofs, keeps the top tracks off it
+    for x, lift, row, net in rise_starts:
+        shields = [middle for later in range(row, len(layout_rows)) for middle in centres[later][SHIELD]
+                   if spans[later][SHIELD][0] + 300 < x < spans[later][SHIELD][1] - 300]
+        draw_riser(drawing, x, lift, join_y, shields)
+        joins.setdefault(net, []).append(x)
+    # VSSA met3 wires below and above the join, held down by the spines' roofs, keep the top
+    # tracks and the banded spines' pads off it
     for net, places in joins.items():
         drawing.box(MET3, min(places) - 250, join_y - 165, max(places) + 250, join_y + 165)
         drawing.box(MET3, min(places) - 600, join_y - 825, max(places) + 600, join_y - 495)
-        for x in sorted(x for level in band_x for x in level if min(places) <= x <= max(places)):
+        drawing.box(MET3, min(places) - 600, join_y + 495, max(places) + 600, join_y + 825)
+        roofs = [x for level in band_x for x in level] + [x for x, _, _, _ in rise_starts]
+        for x in sorted(x for x in roofs if min(places) <= x <= max(places)):
             drawing.square(VIA2, x, join_y - 660, 100)
+        for x in sorted(x for level in band_x for x in level if min(places) <= x <= max(places)):
+            drawing.square(VIA2, x, join_y + 660, 100)
 
     # INPUT CAPACITORS
     # Neighbouring capacitors on one bottom net share their bottom plate, which keeps capm.11
@@ -739,7 +787,7 @@ def main():
     # PORT LABELS
     for port in pair_ports:
         if port in joins:
-            drawing.label(port, sum(joins[port]) // 2, join_y)
+            drawing.label(port, sum(joins[port]) // len(joins[port]), join_y)
             continue
         row = min(channels[port])
         left, right = spans[row][port]
