@@ -62,7 +62,8 @@ ROWS = [[("OFFSET TRIM", r"XCH\d+")],
         [("OUTPUT LATCH", ALL), ("REGENERATION", ALL), ("PRECHARGE", ALL), ("STROBE PHASES", ALL),
          ("TAIL", ALL), ("NEUTRALISERS", r"XNH\d+"), ("INPUT PAIR", r"XM[HR]\d+"), ("INPUT PAIR", ALL),
          ("NEUTRALISERS", ALL)],
-        [("TAP SWITCHES", ALL), ("INPUT ISOLATION", r"X\w+H"), ("INPUT ISOLATION", ALL)]]
+        [("TAP SWITCHES", ALL), ("INPUT ISOLATION", r"X\w+I")],
+        [("INPUT ISOLATION", ALL)]]
 EXTRA_ROW = 2
 # Nets of slice_core that are shielded in the channels and spines, because a kick or an
 # unequal coupling on them is an offset.
@@ -391,16 +392,17 @@ def capacitor_drops(cap_x, width, flipped):
     return cap_x + width - 260, cap_x + 400
 
 
-def draw_band(drawing, stubs, spines, row_y, base, crossed):
+def draw_band(drawing, stubs, spines, row_y, base, crossed, reach):
     """Li tracks from the stubs (x, li top, slice number, on poly) of one banded net in a row to the
-    slices' spines, between grounded li and under a grounded met1 roof, from base up. The roof opens
-    where another band's spine (crossed, by slice) passes through."""
+    slices' spines, between grounded li and under a grounded met1 roof, from base up. Each starts at
+    the farthest stub of any band of its slice in the row (reach, by slice). The roof opens where
+    another band's spine (crossed, by slice) passes through."""
     for number, spine in enumerate(spines):
         places = [x for x, _, owner, _ in stubs if owner == number]
         if not places:
             continue
         toward = 1 if spine > max(places) else -1
-        far = (min(places) - 700) if toward > 0 else (max(places) + 700)
+        far = (min(reach[number]) - 700) if toward > 0 else (max(reach[number]) + 700)
         near = spine - toward * 440
         cuts = sorted(crossed[number])
         start = min(far, near)
@@ -491,7 +493,9 @@ def draw_riser(drawing, x, lift, join_y, shields):
 def draw_bands(drawing, stubs, band_x, row, row_y, base):
     """The bands of one row, bottom up. A later band's stub that rises within an earlier band's reach
     goes on poly if it is a gate; an earlier band opens its roof where a later band's spine, begun in
-    a row below, passes through."""
+    a row below, passes through. Every band of a slice in the row starts at the same end, so that
+    the bands of HIN and REF run alike."""
+    reach = [[x for own in stubs[row] for x, _, owner, _ in own if owner == number] for number in range(len(band_x[0]))]
     for level, own in enumerate(stubs[row]):
         level_base = base + level * BAND
         hops = []
@@ -499,14 +503,14 @@ def draw_bands(drawing, stubs, band_x, row, row_y, base):
             inside = False
             for lower in range(level):
                 places = [place for place, _, owner, _ in stubs[row][lower] if owner == number]
-                places.append(band_x[lower][number])
+                places += [band_x[lower][number]] + reach[number] * bool(places)
                 inside |= len(places) > 1 and min(places) - 1000 < x < max(places) + 1000
             if inside and not gate:
                 raise SystemExit(f"a stub of band {BANDED[level]} in row {row} rises through a band below")
             hops.append((x, top, number, inside))
         crossed = [[band_x[upper][number] for upper in range(level + 1, len(BANDED))
                     if any(stubs[earlier][upper] for earlier in range(row))] for number in range(len(band_x[level]))]
-        draw_band(drawing, hops, band_x[level], row_y, level_base, crossed)
+        draw_band(drawing, hops, band_x[level], row_y, level_base, crossed, reach)
 
 
 def assign_tracks(spans):
@@ -657,7 +661,8 @@ def main():
     for row in range(len(layout_rows)):
         points = [(x, net) for x, _, net in columns[row]]
         points += [(x, net) for net, places in spine_x.items() if row in channels[net] for x in places]
-        points += [(x, SHIELD) for later in range(row, len(layout_rows)) for x, _, _ in risers[later]]
+        points += [(x + side * 800, SHIELD) for later in range(row, len(layout_rows)) for x, _, _ in risers[later]
+                   for side in (-1, 1)]
         if row == top_row:
             points += [(x, net) for _, _, drops in cap_sites for net, x in drops.items() if net not in banded]
         for x, net in points:
