@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import pathlib
+import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -19,6 +20,12 @@ TOTAL_LIMIT = 0.2           # fF, from HIN or REF to all of them
 # HOLD is joined to HIN through the input switch during reset, and a wire from it must not load
 # HIN or REF apart from the switch.
 HOLD_LIMIT = 0.05           # fF, from HOLD to the HIN or REF of each slice
+# HOLD keeps the sample on 2.1 pF through the whole conversion, so it is held to EACH_LIMIT and
+# TOTAL_LIMIT against the select lines and taps as well, which switch between the strobes.
+HOLD_MOVING = MOVING + ["VB", "tap", r"F\w+", r"SEL\w+"]
+# A strobe kicks HIN and REF by about 0.3 V in common mode, so a difference in their total
+# capacitance is an offset that moves with the input level.
+BALANCE_LIMIT = 0.5         # fF, between the total capacitance of HIN and REF of a slice
 # The two sides of each comparator: their wiring must load them alike, or the difference is an
 # offset that the trim has to take up.
 SIDES = [("hold_drain", "ref_drain"), ("hold_out", "ref_out"), ("set", "reset")]
@@ -60,6 +67,61 @@ def read_totals(path):
     return totals, junctions
 
 
+def hold_moving(slices, devices):
+    """Pair nets that move while HOLD holds the sample, each once."""
+    core_nets = dict.fromkeys(net for device in devices for net in device.nets)
+    found = {}
+    for name, ports in slices.items():
+        for net in core_nets:
+            if any(re.fullmatch(pattern, net) for pattern in HOLD_MOVING):
+                found.setdefault(pair_net(ports, name, net), None)
+    return list(found)
+
+
+def read_junctions(path):
+    """{(net, model): [area, perimeter]} of the source and drain junctions on each net."""
+    junctions = {}
+    for line in joined_lines(path):
+        words = line.split()
+        if not words or words[0][0] not in "Xx" or "=" not in line:
+            continue
+        values = dict(word.lower().split("=") for word in words if "=" in word)
+        if "ad" not in values:
+            continue
+        model = [word for word in words[1:] if "=" not in word][-1]
+        for net, area, perimeter in ((words[1], "ad", "pd"), (words[3], "as", "ps")):
+            sums = junctions.setdefault((net, model), [0.0, 0.0])
+            sums[0] += float(values[area])
+            sums[1] += float(values[perimeter])
+    return junctions
+
+
+def report_balance(path, slices):
+    """HIN against REF of each slice: wiring capacitance, and junctions of each model alike."""
+    totals, _ = read_totals(path)
+    junctions = read_junctions(path)
+    failed = False
+    print(f"\n{'HIN and REF':<16}{'C':>8}{'diff':>8}   junctions (um2, um)")
+    for name, ports in slices.items():
+        nets = [pair_net(ports, name, net) for net in FLOATING]
+        values = [totals.get(net, 0.0) for net in nets]
+        sides = [{model: sums for (owner, model), sums in junctions.items() if owner == net} for net in nets]
+        for side, (net, value) in enumerate(zip(nets, values)):
+            difference = f"{values[1] - values[0]:+8.2f}" if side == 1 else " " * 8
+            listed = ", ".join(f"{model.replace('sky130_fd_pr__', '')} {area:.3f} {perimeter:.2f}"
+                               for model, (area, perimeter) in sorted(sides[side].items()))
+            print(f"{net:<16}{value:8.2f}{difference}   {listed}")
+        if abs(values[1] - values[0]) > BALANCE_LIMIT:
+            failed = True
+            print(f"{nets[0]} and {nets[1]} differ by more than {BALANCE_LIMIT} fF of wiring")
+        models = set(sides[0]) | set(sides[1])
+        if any(abs(a - b) > 1e-3 for model in models
+               for a, b in zip(sides[0].get(model, [0, 0]), sides[1].get(model, [0, 0]))):
+            failed = True
+            print(f"{nets[0]} and {nets[1]} carry unlike junctions")
+    return failed
+
+
 def report_sides(path, slices):
     totals, junctions = read_totals(path)
     failed = False
@@ -88,7 +150,7 @@ def main():
     couplings = read_couplings(path)
     if not couplings:
         sys.exit(f"error: {path} holds no coupling capacitors")
-    core_ports, _ = read_core()
+    core_ports, devices = read_core()
     slices = read_pair(core_ports)
 
     # TABLE
@@ -126,6 +188,20 @@ def main():
         if value > HOLD_LIMIT:
             failed = True
             print(f"HOLD to {name}.{kind} over the limit ({HOLD_LIMIT} fF)")
+
+    # HOLD AGAINST THE MOVING NETS
+    moving = hold_moving(slices, devices)
+    values = {net: couplings.get(frozenset(("HOLD", net)), 0.0) for net in moving}
+    largest = sorted(values, key=values.get, reverse=True)[:8]
+    print(f"\nHOLD to the {len(moving)} moving nets: " + ", ".join(f"{net} {values[net]:.3f}" for net in largest)
+          + f", total {sum(values.values()):.3f}")
+    over = [net for net in moving if values[net] > EACH_LIMIT]
+    if over or sum(values.values()) > TOTAL_LIMIT:
+        failed = True
+        print(f"HOLD over the limits ({EACH_LIMIT} fF each, {TOTAL_LIMIT} fF in all): " + ", ".join(over or ["total"]))
+
+    # BALANCE OF HIN AND REF
+    failed |= report_balance(path, slices)
 
     # BALANCE OF THE TWO SIDES
     failed |= report_sides(path, slices)
