@@ -55,7 +55,8 @@ SWITCH_SETBACK = 6 * COLUMN     # more for an input switch, whose far side (HOLD
 # Rows of each slice, bottom up, each a list of (section of slice_core, device names) from the
 # left edge of slice A. Slice B is mirrored, so that both slices' tap switches face each other
 # across the spines and the shared select lines stay short. Devices that no entry takes, such as
-# those of a section added later, join the row of the comparator core.
+# those of a section added later, join the row of the comparator core. The isolation switches of
+# REF and HIN end the two top rows alike, so that the two bands there start at the same place.
 ALL = r".*"
 ROWS = [[("OFFSET TRIM", r"XCH\d+")],
         [("TRIM INVERTERS", ALL), ("OFFSET TRIM", r"XCR\d+")],
@@ -75,8 +76,8 @@ SIDES = [("hold_drain", "ref_drain"), ("hold_out", "ref_out"), ("set", "reset")]
 # net is an offset, and the two must see alike coupling. Each runs on li under a grounded met1
 # roof above its rows, and on met1 under a met2 roof in a spine of its own, so that no other wire
 # crosses or runs beside it. The first band lies lowest and its spine farthest out. Devices with a
-# terminal on a later band sit farther from the spines than those on an earlier one, except in
-# the input pair, where a later band's gate rises on poly under the earlier band.
+# terminal on a later band sit farther from the spines than those on an earlier one, except for
+# gates, which rise on poly under the earlier band.
 BANDED = ["REF", "HIN"]
 SPINE_RESERVE = 4 * COLUMN + (len(BANDED) - 1) * SPINE_STEP     # room for the shielded spines of a slice
 SHIELD = "VSSA"
