@@ -140,9 +140,9 @@ XSPK FK SELKB tap VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * strobe. The two switches and the two capacitors are alike, so the pair sees equal injection
 * and equal kick on both gates, and a slice that decides late no longer sees the kick of the
 * others on HOLD (design review V3).
-XSNI tap strobe_b REF VSSA sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ lvt: a standard nfet reached 1.2 MOhm near 0.88 V at ss_cold
+XSNI tap strobe_b REF VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small channel charge: a 1.5 um lvt nfet left 2.2 mV of trimmed offset at 0.7 V at ff_hot
 XSPI tap CLKS REF VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSNH HOLD strobe_b HIN VSSA sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of the reference switch
+XSNH HOLD strobe_b HIN VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the reference switch
 XSPH HOLD CLKS HIN VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * INPUT CAPACITORS

@@ -232,12 +232,24 @@ HOLD left unshielded in the redrawn pair
    (9.23 fF). HOLD holds the sample on 2.1 pF for 2.5 us, and SELB0 falls at the window
    change for inputs near 0.7 V, so the droop deck with the drawn pair gave 7.5 to 8.4 mV at
    0.7 V and ff_hot against 0.50 mV with the schematic pair, and the 3.5 LSB input read 1 in
-   convert at tt. HOLD is now a guarded net again.
+   convert at tt. Each HOLD contact now rises on its own shielded riser to a met3 join above
+   the channels, between VSSA met3 wires, and HOLD couples at most 0.008 fF to any moving net
+   and 0.023 fF in all (extraction of commit 4021ee5).
+
+Bare risers on HOLD
+   The first HOLD risers ran bare met2 beside the switch's gate column, 0.195 fF to CLKS and
+   0.086 fF to each strobe_b, and the HIN and REF spine pads 0.8 um above the join added
+   0.022 fF each. Grounded met2 strips on both sides of each riser and a VSSA met3 wire
+   between the join and the pads brought these to 0.009, 0.004 and nearly zero.
 
 HIN and REF wired unequally
    The redrawn pair gave each HIN 45 fF of wiring against 38 to 39 fF on REF. A strobe kicks
    both by about 0.3 V in common mode, so the difference left the drawn comparators about
-   15 mV off before trim (codes 95 to 111 against about 70). Their wiring is now drawn alike.
+   15 mV off before trim (codes 95 to 111 against about 70). HIN's shielded bands started
+   farther from the spines than REF's, because of the neutralisers left of the input pair and
+   HOLD's switches left of REF's. HOLD's switches now have a row of their own that ends as
+   REF's switch row does, and every band of a row starts at the farthest stub of either net,
+   which leaves 0.30 and 0.33 fF between HIN and REF.
 
 Whole converter
 ---------------
