@@ -170,9 +170,9 @@ through by hand. These findings changed the design as follows.
        and 9 to 11: 0.27, 0.073, 0.021, 0.039, 0.038 and 0.029 mV at the strobe. Window 4
        misses the 0.1 mV budget, because the reference isolation switch (0.84/0.15 um
        nfet_01v8 with a pfet) measures up to 1.2 MOhm near 0.88 V; an lvt nfet there gave
-       0.11 mV. That switch is now a 1.5/0.15 um lvt nfet with the pfet, and the settling
-       run was not repeated with it (listed in signoff/pending). convert at tt and ss_cold
-       reads the 47.5 LSB input as 47.
+       0.11 mV, but a wide lvt switch put more level-dependent charge on REF and HIN than
+       the trim can follow (doc/failures.rst), so the switch stays as it was. Listed in
+       signoff/pending. convert at tt and ss_cold reads the 47.5 LSB input as 47.
    * - V3
      - serious
      - The comparators far from the input decide first, and their decision-dependent kick
@@ -183,7 +183,7 @@ through by hand. These findings changed the design as follows.
        on the reference side, 2/0.45 um nfet_01v8_lvt with drain and source on the opposite
        drain) halved the shift but left most of it, because each pair's gate charge follows
        its common source node. Each slice now isolates its own input (HIN) from HOLD for the
-       strobe with a copy of its reference switch (1.5/0.15 um lvt nfet, 0.84/0.15 um pfet),
+       strobe with a copy of its reference switch (0.84/0.15 um nfet_01v8 and pfet_01v8),
        and HIN carries the slice's share of the hold capacitor (92 fF, as REF), so a
        comparator never sees the others' decisions. The sampler has no capacitor of its
        own.

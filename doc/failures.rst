@@ -154,11 +154,18 @@ Junction leakage of the input switches
 Reference settling in window 4 at ss_cold
    The reference isolation switch (0.84/0.15 um nfet_01v8 with a pfet) reaches 1.2 MOhm near
    0.88 V at ss_cold, so each reference node lagged its tap by 130 to 190 ns and window 4
-   ended 0.27 mV off. An lvt nfet of the same size gave 0.11 mV. The switch is now a
-   1.5/0.15 um lvt nfet with the pfet, the same as the new HIN switch; the tap-settling run
-   was not repeated with it. The string itself also settles about twice as slowly as its
-   Thevenin resistance times the 23 reference nodes, because the wire and off-switch
-   capacitance of all 255 taps settles with it.
+   ended 0.27 mV off. An lvt nfet of the same size gave 0.11 mV. The string itself also
+   settles about twice as slowly as its Thevenin resistance times the 23 reference nodes,
+   because the wire and off-switch capacitance of all 255 taps settles with it. Open.
+
+Wide lvt input switches
+   With 1.5/0.15 um lvt nfets in both input switches (HIN and REF), a model-bench run of two
+   slices without mismatch at ff_hot gave 2.2 mV of trimmed offset at 0.7 V, against 1.3 mV
+   with 0.84/0.15 um nfet_01v8, and convert at ff_hot with schematic slices read 3.5 LSB as
+   2 and 47.5 LSB as 46. The wide switch's channel charge splits unevenly between the
+   floating input node and the far side (HOLD or the tap), and the split moves with the
+   level. Its drawn diffusion also leaked from HOLD at 125 C. Both switches are 0.84/0.15 um
+   nfet_01v8 again.
 
 Strobe glitch at the rising clock edge
    EN changes about 1.4 ns after the rising clock edge and the clock edge takes 2 ns, so the
