@@ -164,8 +164,7 @@ Wide lvt input switches
    with 0.84/0.15 um nfet_01v8, and convert at ff_hot with schematic slices read 3.5 LSB as
    2 and 47.5 LSB as 46. The wide switch's channel charge splits unevenly between the
    floating input node and the far side (HOLD or the tap), and the split moves with the
-   level. Both switches are 0.84/0.15 um
-   nfet_01v8 again.
+   level. Both switches are 0.84/0.15 um nfet_01v8 again.
 
 Strobe glitch at the rising clock edge
    EN changes about 1.4 ns after the rising clock edge and the clock edge takes 2 ns, so the
