@@ -49,7 +49,8 @@ CAP_GAP = 1000              # capm.2a between capacitors on one bottom plate
 BAND = 1700                 # one shielded li band between a row and its channel
 SPINE_STEP = 4 * COLUMN     # between the shielded spines of one slice
 NEUTRAL_SETBACK = 4 * COLUMN    # more for a device with its drain on both sides of a banded gate
-SWITCH_SETBACK = 6 * COLUMN     # more for an input switch, whose far side (HOLD) moves while HIN floats
+SWITCH_SETBACK = 6 * COLUMN     # more for an input switch's metal, whose far side (HOLD) moves while HIN floats
+SWITCH_OVERHANG = 145           # licon centre to gate edge of an input switch, as in the schematic's ad
 
 # PLACEMENT ORDER
 # Rows of each slice, bottom up, each a list of (section of slice_core, device names) from the
@@ -226,12 +227,19 @@ class Terminal:
     gate: bool = False
 
 
-def contact_column(drawing, x, y0, y1, bare=False):
-    """Licons, li, mcons and met1 over a source or drain; returns the via1 centre, or the li top if bare."""
+def contact_column(drawing, x, y0, y1, bare=False, reach=None):
+    """Licons, li, mcons and met1 over a source or drain; returns the via1 centre, or the li top if bare.
+    With reach, the licons stay at x and the li carries the contact out to reach, where the rest stands."""
     count = max(1, (y1 - y0 - 80 + 170) // 340)
     first = (y0 + y1) // 2 - (count - 1) * 170
     first -= first % 5
-    for index in range(count):
+    if reach is not None:
+        # One licon and a narrow li, so that little li faces the other side across the gate
+        middle = (y0 + y1) // 2 - (y0 + y1) // 2 % 5
+        drawing.square(LICON, x, middle, 85)
+        drawing.box(LI, min(x, reach) - 85, middle - 165, max(x, reach) + 85, middle + 165)
+        x = reach
+    for index in range(count * (reach is None)):
         drawing.square(LICON, x, first + index * 340, 85)
     li_bottom, li_top = first - 85 - 100, first + (count - 1) * 340 + 85 + 100
     drawing.box(LI, x - 85, li_bottom, x + 85, li_top)
@@ -257,21 +265,30 @@ def draw_device(drawing, device, nets, x0, contact=True, banded=()):
     drain, gate, source = (nets[net] for net in device.nets[:3])
     if {drain, gate, source} & set(banded):
         pitch += 4 * COLUMN     # keeps the contacts of a banded net's device away from its gate
-    if {drain, source} & set(banded) and gate not in banded:
+    # An input switch keeps its contacts next to the gate, because junction area on HOLD and HIN
+    # leaks at the hot corner. Li carries them out by the setbacks, to where the metal starts.
+    switch = bool({drain, source} & set(banded)) and gate not in banded and fingers == 1
+    if switch:
+        short = 2 * SWITCH_OVERHANG + length
         pitch += SWITCH_SETBACK
     if gate in banded and drain == source:
         # A neutraliser's gate sees its drain on both sides, so its contacts sit farther out than
         # the input pair's, which levels the gate's coupling to the two drains.
         pitch += NEUTRAL_SETBACK
     right = x0 + fingers * pitch
-    drawing.box(DIFF, x0 - CONTACT_SIDE, y0, right + CONTACT_SIDE, y1)
-    drawing.box(PSDM if device.model.startswith("pfet") else NSDM, x0 - CONTACT_SIDE - 125, y0 - 125,
-                right + CONTACT_SIDE + 125, y1 + 125)
+    ends = (x0 + (pitch - short) // 2, right - (pitch - short) // 2) if switch else (x0, right)
+    drawing.box(DIFF, ends[0] - CONTACT_SIDE, y0, ends[1] + CONTACT_SIDE, y1)
+    drawing.box(PSDM if device.model.startswith("pfet") else NSDM, ends[0] - CONTACT_SIDE - 125, y0 - 125,
+                ends[1] + CONTACT_SIDE + 125, y1 + 125)
     terminals = []
     for index in range(fingers + 1):
         x = x0 + index * pitch
         net = drain if index % 2 else source
-        terminals.append(Terminal(x, contact_column(drawing, x, y0, y1, net in banded), net, net in banded))
+        if switch:
+            column = contact_column(drawing, ends[index], y0, y1, net in banded, reach=x)
+        else:
+            column = contact_column(drawing, x, y0, y1, net in banded)
+        terminals.append(Terminal(x, column, net, net in banded))
 
     # Gates and the poly bar that joins them
     left_edge = x0 + pitch // 2 - length // 2
