@@ -18,9 +18,8 @@ FLOATING = ["HIN", "REF"]
 EACH_LIMIT = 0.05           # fF, from HIN or REF to any one moving net
 TOTAL_LIMIT = 0.2           # fF, from HIN or REF to all of them
 # HOLD is joined to HIN through the input switch during reset, and a wire from it must not load
-# HIN or REF apart from the switch. The switches' own li contacts face each other across the gate
-# and add about 0.02 fF, which the limit allows.
-HOLD_LIMIT = 0.07           # fF, from HOLD to the HIN or REF of each slice
+# HIN or REF apart from the switch.
+HOLD_LIMIT = 0.05           # fF, from HOLD to the HIN or REF of each slice
 # HOLD keeps the sample on 2.1 pF through the whole conversion, so it is held to EACH_LIMIT and
 # TOTAL_LIMIT against the select lines and taps as well, which switch between the strobes.
 HOLD_MOVING = MOVING + ["VB", "tap", r"F\w+", r"SEL\w+"]
