@@ -228,10 +228,13 @@ Capacitors of the redrawn pair overlapping
    from the slice's other spine, and the two of a slice share one bottom plate (capm.11).
 
 HOLD coupled to HIN through the switch's own contacts
-   HOLD coupled 0.066 fF to each slice's HIN through the input switch's contacts. A switch
-   into HIN or REF now has its contacts set 2.9 um farther apart (0.046 fF). The setback
-   makes each switch diffusion about ten times the schematic's (4.4 um2 in the extracted
-   netlist), on HIN and REF alike.
+   HOLD coupled 0.066 fF to each slice's HIN through the input switch's contacts. Setting the
+   contacts 2.9 um farther apart brought it to 0.046 fF, but made each switch diffusion about
+   ten times the schematic's (2.478 against 0.2436 um2 for the 0.84 um switches), and at
+   ff_hot the extra junction on HOLD raised the converter's droop at 0.7 V from 0.50 to
+   0.92 mV. The switches now have the schematic's diffusion, and a single licon with narrow
+   li carries each contact out to the old metal positions. HOLD couples 0.063 fF to each
+   HIN, above the coupling report's 0.05 fF, where full contact columns gave 0.110 fF.
 
 HOLD left unshielded in the redrawn pair
    Once HIN took HOLD's band, HOLD ran as an ordinary track beside CLKS (8.57 fF) and SELB0
