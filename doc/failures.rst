@@ -230,9 +230,9 @@ Capacitors of the redrawn pair overlapping
 HOLD coupled to HIN through the switch's own contacts
    HOLD coupled 0.066 fF to each slice's HIN through the input switch's contacts. Setting the
    contacts 2.9 um farther apart brought it to 0.046 fF, but made each switch diffusion about
-   ten times the schematic's (2.478 against 0.2436 um2 for the 0.84 um switches), and at
-   ff_hot the extra junction on HOLD raised the converter's droop at 0.7 V from 0.50 to
-   0.92 mV. The switches now have the schematic's diffusion, and a single licon with narrow
+   ten times the schematic's (4.425 against 0.435 um2 for the 1.5 um lvt switches of the
+   time), and at ff_hot the extra junction on HOLD raised the converter's droop at 0.7 V from
+   0.50 mV with the schematic pair to 0.92 mV with the drawn one. The switches now have the schematic's diffusion, and a single licon with narrow
    li carries each contact out to the old metal positions. HOLD couples 0.063 fF to each
    HIN, above the coupling report's 0.05 fF, where full contact columns gave 0.110 fF.
 
