@@ -466,22 +466,29 @@ def draw_band(drawing, stubs, spines, row_y, base, crossed, reach):
         drawing.square(NPC, x, base + 850, 185)
 
 
-def draw_spine(drawing, x, base, pad_y, shields, pad=True):
-    """A banded net on met1 from the lowest band up to a via stack at pad_y, between grounded met1
-    and under a grounded met2 roof that the VSSA tracks it passes under hold down. Without pad, the
-    stack ends on met2 for a met3 wire to join it."""
-    drawing.box(MET1, x - 150, base + 700, x + 150, pad_y + 165)
+def shielded_column(drawing, x, wire_bottom, roof_bottom, via_start, via_floor, top, shields):
+    """A net on met1 up to a via stack at top, between grounded met1 strips from wire_bottom and
+    under a grounded met2 roof from roof_bottom that the VSSA tracks it passes under hold down.
+    Returns the heights of those tracks."""
+    drawing.box(MET1, x - 150, wire_bottom, x + 150, top + 165)
     for side in (-1, 1):
-        drawing.box(MET1, x + side * 440, base + 140, x + side * 740, pad_y - 360)
-        for y in range(base + 400, pad_y - 600, 1500):
+        drawing.box(MET1, x + side * 440, min(wire_bottom, roof_bottom), x + side * 740, top - 360)
+        for y in range(via_start, top - 600, 1500):
             drawing.square(VIA1, x + side * 590, y, 75)
-    drawing.box(MET2, x - 800, base + 140, x + 800, pad_y - 360)
-    for middle in shields:
-        if base + 400 < middle < pad_y - 600:
-            drawing.square(VIA2, x, middle, 100)
-    drawing.square(VIA1, x, pad_y, 75)
-    drawing.square(MET2, x, pad_y, 190)
-    drawing.square(VIA2, x, pad_y, 100)
+    drawing.box(MET2, x - 800, roof_bottom, x + 800, top - 360)
+    crossings = [middle for middle in shields if via_floor < middle < top - 600]
+    for middle in crossings:
+        drawing.square(VIA2, x, middle, 100)
+    drawing.square(VIA1, x, top, 75)
+    drawing.square(MET2, x, top, 190)
+    drawing.square(VIA2, x, top, 100)
+    return crossings
+
+
+def draw_spine(drawing, x, base, pad_y, shields, pad=True):
+    """A banded net from the lowest band up to pad_y. Without pad, the stack ends on met2 for a
+    met3 wire to join it."""
+    shielded_column(drawing, x, base + 700, base + 140, base + 400, base + 400, pad_y, shields)
     if not pad:
         return
     drawing.box(MET3, x - 250, pad_y - 250, x + 250, pad_y + 550)
@@ -489,23 +496,9 @@ def draw_spine(drawing, x, base, pad_y, shields, pad=True):
 
 
 def draw_riser(drawing, x, lift, join_y, shields):
-    """A risen net on met1 from its landing at lift up to a via stack at join_y, between grounded
-    met1 and under a grounded met2 roof that the VSSA tracks it passes under hold down."""
-    drawing.box(MET1, x - 150, lift - 160, x + 150, join_y + 165)
-    roof_bottom = lift + 330
-    for side in (-1, 1):
-        drawing.box(MET1, x + side * 440, lift - 160, x + side * 740, join_y - 360)
-        for y in range(roof_bottom + 260, join_y - 600, 1500):
-            drawing.square(VIA1, x + side * 590, y, 75)
-    drawing.box(MET2, x - 800, roof_bottom, x + 800, join_y - 360)
-    if not any(roof_bottom + 200 < middle < join_y - 600 for middle in shields):
+    """A risen net from its landing at lift up to join_y."""
+    if not shielded_column(drawing, x, lift - 160, lift + 330, lift + 590, lift + 530, join_y, shields):
         raise SystemExit(f"no VSSA track crosses the riser at {x} nm")
-    for middle in shields:
-        if roof_bottom + 200 < middle < join_y - 600:
-            drawing.square(VIA2, x, middle, 100)
-    drawing.square(VIA1, x, join_y, 75)
-    drawing.square(MET2, x, join_y, 190)
-    drawing.square(VIA2, x, join_y, 100)
 
 
 def draw_bands(drawing, stubs, band_x, row, row_y, base):
