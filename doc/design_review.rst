@@ -190,9 +190,9 @@ through by hand. These findings changed the design as follows.
      - A 23-slice block run on scratch decks (not committed) before the isolation: 5.5 mV
        with the landed slice and 3.1 mV with neutralisers (tt) against 0.3 mV; a scratch
        netlist with isolated inputs gave 0.012 mV. The block run was not repeated on the
-       final netlists (listed in signoff/pending). convert at tt with 23 schematic slices
-       reads inputs at t = 3, 4, 19 and 20 exactly (scratch configuration, commit
-       ee8038f).
+       final netlists (listed in signoff/pending). convert with the extracted pair reads
+       every input within 1 LSB at tt, ss_cold and ff_hot with three samples each, and
+       both drawn comparators trim within the range (CI run of b42d95e).
    * - V4
      - serious
      - One convert run took 1,479 s of ngspice CPU at ss_cold against 600 s, and the whole

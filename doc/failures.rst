@@ -218,9 +218,10 @@ Drawn pair far off in the whole converter
    drain and 35 to 40 fF on each output, so they decided later than the 21 schematic ones and
    were still deciding when those had kicked the shared HOLD. A convert run at tt with
    schematic slices 11 and 12 given 60 fF on each drain, 35 fF on each output and 25 fF on
-   each latch input reproduced it. With each slice's input isolated for the strobe, the
-   drawn comparators trim to codes 95 to 111 in convert at tt (commit 818fa46, three
-   samples and the typical run), within the range, and read within 0.6 mV after trim.
+   each latch input reproduced it. With each slice's input isolated for the strobe and the
+   pair redrawn (below), the drawn comparators trim to codes 48 to 110 at every corner and
+   sample and read within 0.6 mV after trim, and every input converts within 1 LSB (CI run
+   of b42d95e).
 
 Capacitors of the redrawn pair overlapping
    With two banded nets in each slice, the script placed each capacitor to the left of its

@@ -67,7 +67,7 @@ read every comparator's trimmed offset.
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of main at commit a4d6528
+Every figure below comes from one run of .ci/run on a clean clone of main at commit b42d95e
 (the CI run), unless the row names another run. Slices 11 and 12 are the extracted pair
 wherever a row says extracted, and every other block is the schematic. The specification's
 limits are in signoff/sirocco.limits.toml and signoff/slice_pair.limits.toml. Rows that are
@@ -75,28 +75,20 @@ not met or not built are listed in signoff/pending.
 
 | Figure | Limit | Result | Source |
 |---|---|---|---|
-| Worst code error, six DC inputs, tt without mismatch | 1 LSB | 3 LSB, not met (codes 3, 47, 79, 126, 221, 249 for 3, 47, 79, 128, 224, 252) | schematic with the extracted pair |
-| Worst code error, three corners, three samples each | 1 LSB | 3 LSB in all nine runs, not met; every miss is an input that a drawn comparator decides | schematic with the extracted pair |
-| Trimmed offset at tap 128, every comparator | 1.2 mV | at most 1.2 mV for the 21 schematic comparators in every run (165 of 247 bounds at 0.6 mV, the rest at 1.2 mV); both drawn comparators beyond +1.2 mV (trim code 0), not met | schematic with the extracted pair |
+| Worst code error, six DC inputs, tt without mismatch | 1 LSB | 1 LSB, met (codes 3, 47, 79, 128, 224, 253 for 3, 47, 79, 128, 224, 252) | schematic with the extracted pair |
+| Worst code error, three corners, three samples each | 1 LSB | 1 LSB, met (0 in four of the nine runs) | schematic with the extracted pair |
+| Trimmed offset at tap 128, every comparator | 1.2 mV | within 0.6 mV for all 23 comparators in every run, the drawn pair included (trim codes 48 to 110) | schematic with the extracted pair |
 | Calibration cycles from reset release | 24 | 18 at every corner and sample | schematic with the extracted pair |
-| TRIM_SAT | | 1 (the two drawn comparators) | schematic with the extracted pair |
-| Analog supply plus reference power, tt | 25 uW (stretch 12 uW) | 13.8 uW | schematic with the extracted pair |
-| Hold droop, ff_hot, 0.7 V and 1.5 V | 0.8 mV | 0.42 and 0.43 mV | schematic sampler, droop deck |
-| Hold droop, ff, 1.62 V, 125 C (crossed corner), 0.7 V and 1.5 V | 0.8 mV | 0.40 and 3.79 mV, not met | schematic sampler, droop deck |
-| Raw comparator offset, worst of 23 | reported | 6.3 to 7.7 mV (tt), 6.3 to 7.6 (ss_cold), 7.1 to 8.0 (ff_hot) | schematic, model bench, three samples |
-| Trimmed offset at 0.7 / 1.1 / 1.5 V, worst of 23 | reported (plan: 1.0 mV) | 0.73 / 0.43 / 0.58 mV (tt), 2.78 / 0.53 / 0.77 (ss_cold), 0.77 / 0.58 / 1.18 (ff_hot) | schematic, model bench, three samples |
-| Trim step at 0.7 / 1.1 / 1.5 V | 0.7 mV, within 10% over the range | 0.46 / 0.46 / 0.45 (tt), 0.36 / 0.36 / 0.36 (ss_cold), 0.62 / 0.60 / 0.59 (ff_hot) | schematic, model bench |
+| TRIM_SAT | | 0 in every run | schematic with the extracted pair |
+| Analog supply plus reference power, tt | 25 uW (stretch 12 uW) | 13.97 uW, stretch not met | schematic with the extracted pair |
+| Hold droop, ff_hot, 0.7 V and 1.5 V | 0.8 mV | 0.34 and 0.08 mV | schematic sampler, droop deck, extracted pair |
+| Hold droop, ff, 1.62 V, 125 C (crossed corner), 0.7 V and 1.5 V | 0.8 mV | 0.32 and 0.14 mV | schematic sampler, droop deck, extracted pair |
+| Raw comparator offset, worst of 23 | reported | 6.4 to 7.9 mV (tt), 6.3 to 7.9 (ss_cold), 6.9 to 8.3 (ff_hot) | schematic, model bench, three samples |
+| Trimmed offset at 0.7 / 1.1 / 1.5 V, worst of 23 | reported (plan: 1.0 mV) | 0.58 / 0.58 / 1.78 mV (tt), 3.08 / 0.37 / 1.83 (ss_cold), 2.13 / 0.63 / 1.18 (ff_hot) | schematic, model bench, three samples |
+| Trim step at 0.7 / 1.1 / 1.5 V | 0.7 mV, within 10% over the range | 0.47 / 0.46 / 0.45 (tt), 0.36 / 0.37 / 0.35 (ss_cold), 0.61 / 0.60 / 0.59 (ff_hot) | schematic, model bench |
 | Trim range at 1.1 V, smaller half | 20 mV | 27.2 (tt), 21.2 (ss_cold), 36.4 (ff_hot) | schematic, model bench |
-| Offset trimmed at 27 C, read at -40 C and 125 C (stretch) | 2 mV | 1.08 mV at -40 C, 2.23 mV at 125 C, stretch not met | schematic, drift bench, three samples at tt |
-| Trimmed offset of the drawn pair at tap 128, worst of two, three samples | 1.2 mV | 0.28 mV (tt), 0.67 mV (ss_cold), 0.63 mV (ff_hot), met; slice A ends at trim code 127 in two ss_cold samples | extracted pair, pair bench, SIGNOFF PASS of signoff/slice_pair.toml |
-| CPU time of one convert run | 10 minutes at ss_cold | 23 to 27 minutes, not met | ngspice accounting in each convert log |
-| Wall time of .ci/run | 40 minutes on 8 cores | 68 min 36 s, not met | the CI run |
-
-The drawn comparators decide later than the schematic ones, because each drain carries 50 to
-70 fF of wiring, and they are still deciding when the others have kicked the shared HOLD.
-doc/failures.rst gives the run that reproduced this with schematic slices, and the fix that
-we expect to need. The DNL, INL, SNDR, missing-code and model-agreement rows wait for the
-real-number model, and the logic and flow rows for the logic bench and the flow script.
+| Offset trimmed at 27 C, read at -40 C and 125 C (stretch) | 2 mV | 1.08 mV at -40 C, 2.38 mV at 125 C, stretch not met | schematic, drift bench, three samples at tt |
+| CPU time of one convert run | 10 minutes at ss_cold | 22 to 28 minutes, not met | ngspice accounting in each convert log |
 
 ## Tools
 
