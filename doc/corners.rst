@@ -40,8 +40,8 @@ Sampler and drivers
 -------------------
 
 The droop deck (benches/droop.sp) holds the sampler, the drivers and the whole core as
-load, with the drawn pair as it was after its HOLD band was added. Schematic sampler, run
-with `signoff sim benches/crossed.toml droop` at the four corners.
+load, with the extracted pair. Schematic sampler, run with `make crossed` on commit 9f11312
+(the design of the CI run of b42d95e).
 
 .. list-table::
    :header-rows: 1
@@ -51,30 +51,29 @@ with `signoff sim benches/crossed.toml droop` at the four corners.
      - Pedestal at 0.7 V / 1.5 V (mV)
      - Tracking error (mV)
    * - ss_cold_typical_rc
-     - 0.026 / 0.028
-     - 1.29 / 0.74
+     - 0.152 / 0.083
+     - 1.22 / 0.82
      - 0.001
    * - ff_hot_low_supply
-     - 0.398 / **3.80**
-     - 1.36 / 1.63
-     - 0.064
+     - 0.325 / 0.139
+     - 1.35 / 1.65
+     - 0.004
    * - ss_cold_low_rc
-     - 0.028 / 0.030
-     - 1.41 / 0.82
+     - 0.169 / 0.092
+     - 1.35 / 0.92
      - 0.001
    * - ff_hot_high_rc
-     - 0.347 / 0.355
-     - 1.11 / 1.55
-     - 0.005
+     - 0.275 / 0.067
+     - 1.14 / 1.53
+     - 0.003
 
 At ff_hot_low_supply the droop at 1.5 V was 3.8 mV against the specification's 0.8 mV.
 HOLD fell towards tap 128 through the calibration switch, whose pfet saw its gate only
 0.12 V above its source when the supply is 1.62 V and HOLD holds 1.5 V, so at 125 C it
 leaked about 3 nA. The case is kept as the row droop_low_supply in signoff/sirocco.toml,
-with its own corner. The calibration switch is now a T-switch (doc/failures.rst), and with
-the slices' isolated inputs the droop deck gives 0.46 and 0.50 mV at 0.7 V and 1.5 V there
-(`signoff sim signoff/sirocco.toml droop --corner ff_hot_low_supply --schematic`, commit
-818fa46, schematic pair). The table above was run before both changes.
+with its own corner. The calibration switch is now a T-switch (doc/failures.rst), and the
+table above shows 0.33 and 0.14 mV there. The first run, before the T-switch and the
+slices' isolated inputs, gave 0.40 and 3.80 mV.
 
 Comparator slice
 ----------------

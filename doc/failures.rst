@@ -261,6 +261,15 @@ HIN and REF wired unequally
    REF's switch row does, and every band of a row starts at the farthest stub of either net,
    which leaves 0.30 and 0.33 fF between HIN and REF.
 
+Drawn slices beyond the trim range in the pair bench (open)
+   In the CI run of b42d95e the pair bench's fixed-seed sample 3 left slice B at trim code
+   127, 1.77 mV off after trim at tt and 3.82 mV at ss_cold, and slice A at 104 and 116.
+   The drawn comparators spread about twice as widely before trim as the schematic ones
+   (trim codes 21 to 127 in the pair bench and 48 to 110 in convert, against 49 to 86 for
+   the schematic slices), while the same drawn pair trims within range in all nine convert
+   runs. Each sample draws its own mismatch per circuit, so the two benches do not draw the
+   same devices alike. The cause is not found yet. Listed in signoff/pending.
+
 Whole converter
 ---------------
 

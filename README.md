@@ -88,7 +88,16 @@ not met or not built are listed in signoff/pending.
 | Trim step at 0.7 / 1.1 / 1.5 V | 0.7 mV, within 10% over the range | 0.47 / 0.46 / 0.45 (tt), 0.36 / 0.37 / 0.35 (ss_cold), 0.61 / 0.60 / 0.59 (ff_hot) | schematic, model bench |
 | Trim range at 1.1 V, smaller half | 20 mV | 27.2 (tt), 21.2 (ss_cold), 36.4 (ff_hot) | schematic, model bench |
 | Offset trimmed at 27 C, read at -40 C and 125 C (stretch) | 2 mV | 1.08 mV at -40 C, 2.38 mV at 125 C, stretch not met | schematic, drift bench, three samples at tt |
+| Trimmed offset of the drawn pair at tap 128, worst of two, three samples | 1.2 mV | 0.08 to 0.52 mV in seven of nine runs; in sample 3 slice B ends at trim code 127 and reads 1.77 mV (tt) and 3.82 mV (ss_cold), not met | extracted pair, pair bench, SIGNOFF FAIL of signoff/slice_pair.toml |
 | CPU time of one convert run | 10 minutes at ss_cold | 22 to 28 minutes, not met | ngspice accounting in each convert log |
+| Wall time of .ci/run | 40 minutes on 8 cores | 75 min 18 s, not met | the CI run |
+
+Each comparator isolates its own input from HOLD for the strobe, as it isolates its reference
+from the tap, so no comparator sees the others' decisions, and the drawn pair converts as the
+schematic slices do. The CI run itself failed on the drawn pair's own bench, where one
+mismatch sample leaves slice B beyond its trim range (listed in signoff/pending). The DNL,
+INL, SNDR, missing-code and model-agreement rows wait for the
+real-number model, and the logic and flow rows for the logic bench and the flow script.
 
 ## Tools
 
