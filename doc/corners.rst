@@ -79,7 +79,7 @@ Comparator slice
 ----------------
 
 The model bench (benches/slice_blocks.py), two mismatch samples at each corner, run with
-`signoff sim benches/crossed.toml model --samples 2`.
+`make crossed` on commit 9f11312.
 
 .. list-table::
    :header-rows: 1
@@ -90,31 +90,33 @@ The model bench (benches/slice_blocks.py), two mismatch samples at each corner, 
      - Trim step at 1.1 V (mV)
      - Trim range (mV)
    * - ss_cold_typical_rc
-     - 6.35 to 6.65
-     - 0.63 / 0.63 / 0.82
+     - 6.25 to 6.85
+     - 0.88 / 0.38 / 1.78
      - 0.37
      - 21.6
    * - ff_hot_low_supply
-     - 7.35 to 7.65
-     - 0.68 / 0.68 / **3.13**
+     - 7.55 to 8.05
+     - 0.43 / 0.58 / **4.08**
      - 0.54
      - 32.8
    * - ss_cold_low_rc
-     - 6.65
-     - 0.53 / 0.48 / 0.68
-     - 0.38
-     - 22.0
+     - 6.25 to 6.85
+     - 1.07 / 0.37 / 1.73
+     - 0.39
+     - 22.4
    * - ff_hot_high_rc
-     - 6.44 to 7.05
-     - 0.73 / 0.58 / 0.92
-     - 0.57
-     - 34.8
+     - 7.45 to 7.95
+     - 1.73 / 0.53 / 1.03
+     - 0.58
+     - 35.2
 
 Every slice trims with no code at either end. At ff_hot_low_supply a slice trimmed at
-1.1 V is 2.8 to 3.1 mV off at 1.5 V, against the plan's 1.0 mV at every input level: the
-fast, hot input pair with only 0.12 V between the input and the supply leaves the tail
-and the pair little headroom, and the offset moves with level. This case is listed in
-signoff/pending and is carried into the model through the offsets at 0.7, 1.1 and 1.5 V.
+1.1 V is up to 4.1 mV off at 1.5 V (3.1 mV before the inputs were isolated), against the
+plan's 1.0 mV at every input level: the fast, hot input pair with only 0.12 V between the
+input and the supply leaves the tail and the pair little headroom, and the offset moves
+with level. This case is listed in signoff/pending and is carried into the model through
+the offsets at 0.7, 1.1 and 1.5 V. `make crossed` ends with an error because the model
+bench prints no DNL, INL or SNDR yet.
 
 Not run
 -------
