@@ -11,7 +11,7 @@ XSAMPLE VIN HOLD TRACK VDDA VSSA sampler_switch
 XCOPY MIDDLE HOLD CAL VDDA VSSA sampler_switch
 XSTOPPER CALTAP STOPB MIDDLE VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; 31 kOhm at 1.1 V at ss_cold; at 0.25 um the channel leaks 0.5 pA at ff, 1.62 V, 125 C, where 0.15 um leaks 8 nA
 XTIEN MIDDLE TIE HOLD VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; only the middle node to move in 1 us of tracking
-XTIEP MIDDLE TIEB HOLD VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; middle-node capacitance that matches the calibration pedestal to a sample's at every corner
+XTIEP MIDDLE TIEB HOLD VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; middle-node capacitance, width set by a pedestal block run so that the calibration pedestal matches a sample's
 
 * LEAKAGE RETURN
 * Always off. Its well junctions return part of the current that the nfet junctions on HOLD
