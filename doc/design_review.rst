@@ -154,8 +154,9 @@ through by hand. These findings changed the design as follows.
        gate. The 50 ns tracking budget that led there was wrong, because TRACK is high for
        1 us and 125 ns of time constant is enough.
      - A transmission gate of an 11/0.15 um nfet_01v8_lvt and an 8/0.15 um pfet_01v8,
-       at most 46.2 kOhm at ss_cold (near 0.97 V). The calibration switch is an exact copy
-       and the 0.2 pF input capacitor is gone.
+       at most 46.2 kOhm at ss_cold (near 0.97 V). The calibration switch's HOLD side is an
+       exact copy, in a T-switch that stops its leakage at the fast corner with the low
+       supply, and the 0.2 pF input capacitor is gone.
      - A pedestal and tracking block run on a scratch deck (not committed) at tt, ss_cold
        and ff_hot: tracking error at most 0.13 mV 1 us after a step that ends at 0.97 V.
        The droop row, and convert.
