@@ -268,7 +268,10 @@ Drawn slices beyond the trim range in the pair bench (open)
    (trim codes 21 to 127 in the pair bench and 48 to 110 in convert, against 49 to 86 for
    the schematic slices), while the same drawn pair trims within range in all nine convert
    runs. Each sample draws its own mismatch per circuit, so the two benches do not draw the
-   same devices alike. The cause is not found yet. Listed in signoff/pending.
+   same devices alike. The extracted pair also draws every trim unit on its own, while each
+   of the schematic's trim devices with m = 2 to 32 shares one draw, so the schematic and
+   the drawn slices do not carry the same mismatch. The cause is not found yet. Listed in
+   signoff/pending.
 
 Whole converter
 ---------------
