@@ -49,7 +49,8 @@ def read_couplings(path):
 
 
 def read_totals(path):
-    """Total wiring capacitance of each net in fF and the junction area and perimeter on it."""
+    """Total wiring capacitance of each net in fF, and the junction area and perimeter on it
+    by net and device model."""
     totals, junctions = {}, {}
     for line in joined_lines(path):
         words = line.split()
@@ -60,11 +61,18 @@ def read_totals(path):
             values = dict(word.lower().split("=") for word in words if "=" in word)
             if "ad" not in values:
                 continue
+            model = [word for word in words[1:] if "=" not in word][-1]
             for net, area, perimeter in ((words[1], "ad", "pd"), (words[3], "as", "ps")):
-                sums = junctions.setdefault(net, {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0})
+                sums = junctions.setdefault((net, model), dict.fromkeys(JUNCTION, 0.0))
                 sums[area] += float(values[area])
                 sums[perimeter] += float(values[perimeter])
     return totals, junctions
+
+
+def net_junctions(junctions, net):
+    """{model: (area, perimeter)} of the junctions on net."""
+    return {model: (sums["ad"] + sums["as"], sums["pd"] + sums["ps"])
+            for (owner, model), sums in junctions.items() if owner == net}
 
 
 def hold_moving(slices, devices):
@@ -78,34 +86,15 @@ def hold_moving(slices, devices):
     return list(found)
 
 
-def read_junctions(path):
-    """{(net, model): [area, perimeter]} of the source and drain junctions on each net."""
-    junctions = {}
-    for line in joined_lines(path):
-        words = line.split()
-        if not words or words[0][0] not in "Xx" or "=" not in line:
-            continue
-        values = dict(word.lower().split("=") for word in words if "=" in word)
-        if "ad" not in values:
-            continue
-        model = [word for word in words[1:] if "=" not in word][-1]
-        for net, area, perimeter in ((words[1], "ad", "pd"), (words[3], "as", "ps")):
-            sums = junctions.setdefault((net, model), [0.0, 0.0])
-            sums[0] += float(values[area])
-            sums[1] += float(values[perimeter])
-    return junctions
-
-
 def report_balance(path, slices):
     """HIN against REF of each slice: wiring capacitance, and junctions of each model alike."""
-    totals, _ = read_totals(path)
-    junctions = read_junctions(path)
+    totals, junctions = read_totals(path)
     failed = False
     print(f"\n{'HIN and REF':<16}{'C':>8}{'diff':>8}   junctions (um2, um)")
     for name, ports in slices.items():
         nets = [pair_net(ports, name, net) for net in FLOATING]
         values = [totals.get(net, 0.0) for net in nets]
-        sides = [{model: sums for (owner, model), sums in junctions.items() if owner == net} for net in nets]
+        sides = [net_junctions(junctions, net) for net in nets]
         for side, (net, value) in enumerate(zip(nets, values)):
             difference = f"{values[1] - values[0]:+8.2f}" if side == 1 else " " * 8
             listed = ", ".join(f"{model.replace('sky130_fd_pr__', '')} {area:.3f} {perimeter:.2f}"
@@ -132,7 +121,8 @@ def report_sides(path, slices):
             nets = [pair_net(ports, name, net) for net in pair]
             values = [totals.get(net, 0.0) for net in nets]
             for side, (net, value) in enumerate(zip(nets, values)):
-                sums = junctions.get(net, {})
+                sums = {key: sum(part[key] for (owner, _), part in junctions.items() if owner == net)
+                        for key in JUNCTION}
                 difference = f"{values[1] - values[0]:+8.2f}" if side == 1 else " " * 8
                 print(f"{net:<16}{value:8.2f}{difference}" + "".join(f"{sums.get(key, 0.0):9.2f}" for key in JUNCTION))
             if len(values) == 2 and abs(values[1] - values[0]) > SIDE_LIMIT:
