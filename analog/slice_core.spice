@@ -81,21 +81,22 @@ XIN6 trim6_b TRIM6 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 
 * OFFSET TRIM
 * A set bit removes units from ref_drain and adds the same units to hold_drain.
-* Bit 0 acts on ref_drain only, so code 64 is balanced.
+* Bit 0 acts on ref_drain only, so code 64 is balanced. mult matches m so that each device's
+* mismatch draw stands for its m units, which the drawn slices draw one by one.
 XCR0 TRIM0 ref_drain TRIM0 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit size sets a 0.49 mV step at tt, 0.40 at ss_cold, 0.64 at ff_hot
 XCH0 VDDA hold_drain VDDA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0 dummy, always off
 XCR1 TRIM1 ref_drain TRIM1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCH1 trim1_b hold_drain trim1_b VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCR2 TRIM2 ref_drain TRIM2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-XCH2 trim2_b hold_drain trim2_b VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-XCR3 TRIM3 ref_drain TRIM3 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
-XCH3 trim3_b hold_drain trim3_b VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
-XCR4 TRIM4 ref_drain TRIM4 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
-XCH4 trim4_b hold_drain trim4_b VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
-XCR5 TRIM5 ref_drain TRIM5 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-XCH5 trim5_b hold_drain trim5_b VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-XCR6 TRIM6 ref_drain TRIM6 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
-XCH6 trim6_b hold_drain trim6_b VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
+XCR2 TRIM2 ref_drain TRIM2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
+XCH2 trim2_b hold_drain trim2_b VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
+XCR3 TRIM3 ref_drain TRIM3 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
+XCH3 trim3_b hold_drain trim3_b VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
+XCR4 TRIM4 ref_drain TRIM4 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
+XCH4 trim4_b hold_drain trim4_b VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
+XCR5 TRIM5 ref_drain TRIM5 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
+XCH5 trim5_b hold_drain trim5_b VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
+XCR6 TRIM6 ref_drain TRIM6 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32
+XCH6 trim6_b hold_drain trim6_b VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32
 
 * TAP SWITCHES
 XSN0 F0 SEL0 tap VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, short: 0.43 MOhm worst (0.92 V, ss_cold), off leakage a few pA at ff_hot
