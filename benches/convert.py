@@ -125,7 +125,10 @@ XCORE {core_pins} core
 * Trapezoidal integration took a fifth fewer time points than gear at ss_cold with the same
 * codes and offset bounds. Keep reltol at 1e-4, because 2e-4 saved another 13% but turned the
 * code of an input half an LSB from its threshold. The strobes and edges set their own steps,
-* so a 50 ns maximum costs nothing there.
+* so a 50 ns maximum costs nothing there. ngspice cuts trtol to 1 for the whole circuit when
+* there is an XSPICE device, here the controller; xtrtol=3 takes 40% off the CPU time with the
+* same trim codes, codes and offset bounds at tt, ss_cold and ff_hot, and 7 lost the bounds
+* at ff_hot.
 .options reltol=1e-4 method=trap bypass=1 klu
 .option acct
 .save {saves}
@@ -133,6 +136,7 @@ XCORE {core_pins} core
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+set xtrtol=3
 tran 2n {STOP:.3f}u 0 50n
 wrdata waves.txt {saves}
 rusage all

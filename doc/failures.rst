@@ -368,4 +368,19 @@ Convert run over its CPU budget
    The run stayed over budget at 968 s. Its cost follows the iterations times the device
    count, about 64,000 iterations at 11 ms. With the repaired slices (neutralisers, wider
    tap gates) and the extracted pair, one run takes 23 to 27 CPU minutes in the CI run of
-   a4d6528. Listed in signoff/pending.
+   a4d6528.
+
+   The trtol trial above changed nothing because ngspice sets trtol to 1 for the whole
+   circuit as soon as it holds an XSPICE device, and the controller is one ("Reducing trtol
+   to 1 for xspice 'A' devices" in every log). The control variable xtrtol sets it instead.
+   Runs without mismatch on the CI's netlists, against that CI run of b42d95e:
+
+   - xtrtol=7: 737 to 769 s, but at ff_hot the schematic slices trimmed one code lower
+     and none of them turned within the 1.2 mV bracket;
+   - xtrtol=2: 953 s at ff_hot, with the same trim codes, codes and bounds;
+   - xtrtol=3: 817 s (ss_cold), 854 s (tt) and 856 s (ff_hot), with the same trim codes,
+     codes and bounds at all three corners (about 18,000 time points and 70,000
+     iterations, against 25,000 and 87,000).
+
+   The bench uses xtrtol=3. One run still takes about 14 CPU minutes against 10, so the
+   row stays listed in signoff/pending.
