@@ -61,9 +61,9 @@ SWITCH_OVERHANG = 145           # licon centre to gate edge of an input switch, 
 ALL = r".*"
 ROWS = [[("OFFSET TRIM", r"XCH\d+")],
         [("TRIM INVERTERS", ALL), ("OFFSET TRIM", r"XCR\d+")],
-        [("OUTPUT LATCH", ALL), ("REGENERATION", ALL), ("PRECHARGE", ALL), ("STROBE PHASES", ALL),
-         ("TAIL", ALL), ("NEUTRALISERS", r"XNH\d+"), ("INPUT PAIR", r"XM[HR]\d+"), ("INPUT PAIR", ALL),
-         ("NEUTRALISERS", ALL)],
+        [("OUTPUT LATCH", ALL), ("STROBE PHASES", ALL), ("TAIL", ALL), ("REGENERATION", r"XMP\w+"),
+         ("PRECHARGE", ALL), ("REGENERATION", ALL), ("NEUTRALISERS", r"XNH\d+"), ("INPUT PAIR", r"XM[HR]\d+"),
+         ("INPUT PAIR", ALL), ("NEUTRALISERS", ALL)],
         [("TAP SWITCHES", ALL), ("INPUT ISOLATION", r"X\w+I")],
         [("INPUT ISOLATION", ALL)]]
 EXTRA_ROW = 2
@@ -256,8 +256,9 @@ def contact_column(drawing, x, y0, y1, bare=False, reach=None):
     return high
 
 
-def draw_device(drawing, device, nets, x0, contact=True, banded=()):
-    """One device of m fingers with its first contact column at x0; returns its terminals, right end, top and gate bar."""
+def draw_device(drawing, device, nets, x0, contact=True, banded=(), last=False):
+    """One device of m fingers with its first contact column at x0; returns its terminals, right end, top and gate bar.
+    The gate contact sits over the first finger, or over the last one if last."""
     length, width = nm(device.l), nm(device.w)
     pitch = 2 * COLUMN * -(-(length + 280) // (2 * COLUMN))
     fingers = device.m
@@ -296,7 +297,7 @@ def draw_device(drawing, device, nets, x0, contact=True, banded=()):
     for index in range(fingers):
         x = left_edge + index * pitch
         drawing.box(POLY, x, y0 - 130, x + length, y1 + 170)
-    gate_x, gate_y = x0 + pitch // 2, y1 + 335
+    gate_x, gate_y = x0 + pitch // 2 + (fingers - 1) * pitch * last, y1 + 335
     bar = (min(left_edge, gate_x - 135), max(left_edge + (fingers - 1) * pitch + length, gate_x + 135))
     drawing.box(POLY, bar[0], y1 + 170, bar[1], y1 + 500)
     if not contact:
@@ -354,7 +355,7 @@ def draw_section(drawing, group, nets, x_feed, contact_right, banded):
         bars = []
         for index, device in enumerate(run):
             contact = index == (len(run) - 1 if contact_right else 0)
-            found, right, top, bar = draw_device(drawing, device, nets[device.name], x, contact, banded)
+            found, right, top, bar = draw_device(drawing, device, nets[device.name], x, contact, banded, contact_right)
             terminals += found
             tops.append(top)
             bars.append(bar)
@@ -538,6 +539,21 @@ def assign_tracks(spans):
     return tracks
 
 
+def guard_levels(stack, spans):
+    """Guarded nets in order, each on the lowest level of the shielded stack where it clears the
+    nets already there by 1 um. The two slices' nets lie apart, so they share levels, which keeps
+    the columns that rise through the stack short."""
+    levels = {}
+    for net in stack:
+        left, right = spans[net]
+        level = 0
+        while any(placed == level and spans[other][0] - 1000 < right and left < spans[other][1] + 1000
+                  for other, placed in levels.items()):
+            level += 1
+        levels[net] = level
+    return levels
+
+
 def draw_part(drawing, name, groups, nets, contact_right, banded):
     """A row of one slice in its own cell, from x = 0; returns its cell, terminals, width and top."""
     part = drawing.part(name)
@@ -702,19 +718,21 @@ def main():
             draw_bands(drawing, stubs, band_x, row, y, y + height)
         channel = y + height + 800 + BAND * len(BANDED) * any(stubs[row])
         stack = [net for net in guarded if net in spans[row]]
-        tracks = {SHIELD: [2 * index for index in range(len(stack) + 1)]}
-        tracks.update({net: [2 * index + 1] for index, net in enumerate(stack)})
+        levels = guard_levels(stack, spans[row])
+        depth = max(levels.values(), default=-1) + 1
+        tracks = {SHIELD: [2 * index for index in range(depth + 1)]}
+        tracks.update({net: [2 * level + 1] for net, level in levels.items()})
         plain = {net: span for net, span in spans[row].items() if net not in guarded and net != SHIELD}
-        tracks.update({net: [index + 2 * len(stack) + 1] for net, index in assign_tracks(plain).items()})
+        tracks.update({net: [index + 2 * depth + 1] for net, index in assign_tracks(plain).items()})
         # A VSSA track tops a channel under a row with banded terminals, so that the plain tracks
         # stay off the row's HIN and REF contacts.
         if row + 1 < len(layout_rows) and any(stubs[row + 1]):
             tracks[SHIELD].append(max(index for indices in tracks.values() for index in indices) + 1)
         shielded = [spans[row][net] for net in stack + [SHIELD]]
         spans[row][SHIELD] = (min(left for left, _ in shielded), max(right for _, right in shielded))
-        guard_top = channel + TRACK_WIDTH // 2 + 2 * len(stack) * GUARD_PITCH
-        centres.append({net: [channel + TRACK_WIDTH // 2 + index * GUARD_PITCH if index <= 2 * len(stack) else
-                              guard_top + (index - 2 * len(stack)) * TRACK_PITCH for index in indices]
+        guard_top = channel + TRACK_WIDTH // 2 + 2 * depth * GUARD_PITCH
+        centres.append({net: [channel + TRACK_WIDTH // 2 + index * GUARD_PITCH if index <= 2 * depth else
+                              guard_top + (index - 2 * depth) * TRACK_PITCH for index in indices]
                         for net, indices in tracks.items()})
         for net, (left, right) in spans[row].items():
             for middle in centres[row][net]:
