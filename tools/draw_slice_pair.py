@@ -258,12 +258,18 @@ def contact_column(drawing, x, y0, y1, bare=False, reach=None):
 
 def draw_device(drawing, device, nets, x0, contact=True, banded=(), last=False):
     """One device of m fingers with its first contact column at x0; returns its terminals, right end, top and gate bar.
-    The gate contact sits over the first finger, or over the last one if last."""
+    The gate contact sits at the left end, or at the right end if last."""
     length, width = nm(device.l), nm(device.w)
     pitch = 2 * COLUMN * -(-(length + 280) // (2 * COLUMN))
     fingers = device.m
     y0, y1 = DIFF_BOTTOM, DIFF_BOTTOM + width
     drain, gate, source = (nets[net] for net in device.nets[:3])
+    # A short MOS capacitor takes one column a finger, which halves its poly bar, and its gate
+    # contact goes outside the end finger, clear of the contact columns. The trim units' bars
+    # are the comparator drains' largest load to the substrate.
+    compact = drain == source and gate not in banded and COLUMN * -(-(length + 280) // COLUMN) < pitch
+    if compact:
+        pitch = COLUMN
     if {drain, gate, source} & set(banded):
         pitch += 4 * COLUMN     # keeps the contacts of a banded net's device away from its gate
     # An input switch keeps its contacts next to the gate, because junction area on HOLD and HIN
@@ -298,6 +304,8 @@ def draw_device(drawing, device, nets, x0, contact=True, banded=(), last=False):
         x = left_edge + index * pitch
         drawing.box(POLY, x, y0 - 130, x + length, y1 + 170)
     gate_x, gate_y = x0 + pitch // 2 + (fingers - 1) * pitch * last, y1 + 335
+    if compact:
+        gate_x = right + COLUMN if last else x0 - COLUMN
     bar = (min(left_edge, gate_x - 135), max(left_edge + (fingers - 1) * pitch + length, gate_x + 135))
     drawing.box(POLY, bar[0], y1 + 170, bar[1], y1 + 500)
     if not contact:
