@@ -62,11 +62,15 @@ ALL = r".*"
 ROWS = [[("OFFSET TRIM", r"XCH\d+")],
         [("TRIM INVERTERS", ALL), ("OFFSET TRIM", r"XCR\d+")],
         [("OUTPUT LATCH", ALL), ("STROBE PHASES", ALL), ("TAIL", ALL), ("REGENERATION", r"XMP\w+"),
-         ("PRECHARGE", ALL), ("REGENERATION", ALL), ("NEUTRALISERS", r"XNH\d+"), ("INPUT PAIR", r"XM[HR]\d+"),
-         ("INPUT PAIR", ALL), ("NEUTRALISERS", ALL)],
+         ("PRECHARGE", r"XPO\w+"), ("PRECHARGE", ALL), ("REGENERATION", ALL), ("NEUTRALISERS", r"XNH\d+"),
+         ("INPUT PAIR", r"XM[HR]\d+"), ("INPUT PAIR", ALL), ("NEUTRALISERS", ALL)],
         [("TAP SWITCHES", ALL), ("INPUT ISOLATION", r"X\w+I")],
         [("INPUT ISOLATION", ALL)]]
 EXTRA_ROW = 2
+# Devices drawn with the drain on the left: the second of each pair in slice A, the first in its
+# mirror image, slice B. Each drain of the input pair then faces the other side's drain, and the
+# regeneration pair's outputs face each other, so that both drains see alike neighbours.
+FLIPPED = [("XMH1", "XMR1"), ("XMR2", "XMH2"), ("XMNH", "XMNR")]
 # Nets of slice_core that are shielded in the channels and spines, because a kick or an
 # unequal coupling on them is an offset.
 GUARDED = ["REF", "HIN", "hold_drain", "ref_drain", "hold_out", "ref_out", "set", "reset"]
@@ -256,7 +260,7 @@ def contact_column(drawing, x, y0, y1, bare=False, reach=None):
     return high
 
 
-def draw_device(drawing, device, nets, x0, contact=True, banded=(), last=False):
+def draw_device(drawing, device, nets, x0, contact=True, banded=(), last=False, flipped=False):
     """One device of m fingers with its first contact column at x0; returns its terminals, right end, top and gate bar.
     The gate contact sits at the left end, or at the right end if last."""
     length, width = nm(device.l), nm(device.w)
@@ -290,7 +294,7 @@ def draw_device(drawing, device, nets, x0, contact=True, banded=(), last=False):
     terminals = []
     for index in range(fingers + 1):
         x = x0 + index * pitch
-        net = drain if index % 2 else source
+        net = drain if index % 2 != flipped else source
         if switch:
             column = contact_column(drawing, ends[index], y0, y1, net in banded, reach=x)
         else:
@@ -363,7 +367,9 @@ def draw_section(drawing, group, nets, x_feed, contact_right, banded):
         bars = []
         for index, device in enumerate(run):
             contact = index == (len(run) - 1 if contact_right else 0)
-            found, right, top, bar = draw_device(drawing, device, nets[device.name], x, contact, banded, contact_right)
+            flipped = device.name in {pair[contact_right] for pair in FLIPPED}
+            found, right, top, bar = draw_device(drawing, device, nets[device.name], x, contact, banded, contact_right,
+                                                 flipped)
             terminals += found
             tops.append(top)
             bars.append(bar)
