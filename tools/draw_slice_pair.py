@@ -70,7 +70,7 @@ EXTRA_ROW = 2
 # Devices drawn with the drain on the left: the second of each pair in slice A, the first in its
 # mirror image, slice B. Each drain of the input pair then faces the other side's drain, and the
 # regeneration pair's outputs face each other, so that both drains see alike neighbours.
-FLIPPED = [("XMH1", "XMR1"), ("XMR2", "XMH2"), ("XMNH", "XMNR")]
+FLIPPED = [("XMH1", "XMR1"), ("XMR2", "XMH2"), ("XMNH", "XMNR"), ("XPDH", "XPDR")]
 # Nets of slice_core that are shielded in the channels and spines, because a kick or an
 # unequal coupling on them is an offset.
 GUARDED = ["REF", "HIN", "hold_drain", "ref_drain", "hold_out", "ref_out", "set", "reset"]
