@@ -62,8 +62,8 @@ ALL = r".*"
 ROWS = [[("OFFSET TRIM", r"XCH\d+")],
         [("TRIM INVERTERS", ALL), ("OFFSET TRIM", r"XCR\d+")],
         [("OUTPUT LATCH", ALL), ("STROBE PHASES", ALL), ("TAIL", ALL), ("REGENERATION", r"XMP\w+"),
-         ("PRECHARGE", r"XPO\w+"), ("PRECHARGE", ALL), ("REGENERATION", ALL), ("NEUTRALISERS", r"XNH\d+"),
-         ("INPUT PAIR", r"XM[HR]\d+"), ("INPUT PAIR", ALL), ("NEUTRALISERS", ALL)],
+         ("PRECHARGE", r"XPO\w+"), ("PRECHARGE", ALL), ("REGENERATION", ALL), ("INPUT PAIR", r"XM[HR]\d+"),
+         ("INPUT PAIR", ALL), ("NEUTRALISERS", r"XNH\d+"), ("NEUTRALISERS", ALL)],
         [("TAP SWITCHES", ALL), ("INPUT ISOLATION", r"X\w+I")],
         [("INPUT ISOLATION", ALL)]]
 EXTRA_ROW = 2
