@@ -43,6 +43,7 @@ DIFF_BOTTOM = 700           # difftap.3 from the tap strip
 TRACK_WIDTH = 330
 TRACK_PITCH = 660
 GUARD_PITCH = 990           # guarded tracks and their shields, to keep their capacitance down
+OPEN_PITCH = 1980           # the two drains of a comparator and the shields on either side of them
 SECTION_GAP = 5 * COLUMN    # keeps wells and implants of unlike sections apart
 CAP_CLEARANCE = 1500        # capm.2b: 1.2 um from the bottom plate to other met3
 CAP_GAP = 1000              # capm.2a between capacitors on one bottom plate
@@ -77,6 +78,10 @@ GUARDED = ["REF", "HIN", "hold_drain", "ref_drain", "hold_out", "ref_out", "set"
 # The two sides of each comparator. Their wires run in the same rows and their tracks in each
 # channel span the same length between the same shields, so that the wiring loads both alike.
 SIDES = [("hold_drain", "ref_drain"), ("hold_out", "ref_out"), ("set", "reset")]
+# The drains share one shielded slot of each channel, wider than the others, with no shield between
+# them. Each then sees one shield and the other drain, which moves with it in common mode, so that
+# less of their load discharges at every strobe.
+OPEN = ("hold_drain", "ref_drain")
 # REF and HIN float on about 95 fF each during the strobe, so a fraction of a fF from any moving
 # net is an offset, and the two must see alike coupling. Each runs on li under a grounded met1
 # roof above its rows, and on met1 under a met2 roof in a spine of its own, so that no other wire
@@ -553,19 +558,35 @@ def assign_tracks(spans):
     return tracks
 
 
-def guard_levels(stack, spans):
+def guard_levels(stack, spans, sides, partners):
     """Guarded nets in order, each on the lowest level of the shielded stack where it clears the
     nets already there by 1 um. The two slices' nets lie apart, so they share levels, which keeps
-    the columns that rise through the stack short."""
-    levels = {}
-    for net in stack:
+    the columns that rise through the stack short. The two sides of a comparator take one open
+    slot if they are partners there, and otherwise two levels, one above the other, on which no
+    open slot lies. Returns the levels and the nets placed in the upper half of an open slot."""
+    levels, upper, open_levels = {}, set(), {}
+
+    def clear(net, level, upper_half=False):
         left, right = spans[net]
+        return not any(levels[other] == level and (other in upper) == upper_half
+                       and spans[other][0] - 1000 < right and left < spans[other][1] + 1000 for other in levels)
+
+    for net in stack:
+        if net in levels:
+            continue
+        group = [member for member in sides.get(net, [net]) if member in stack]
+        opened = net in partners
         level = 0
-        while any(placed == level and spans[other][0] - 1000 < right and left < spans[other][1] + 1000
-                  for other, placed in levels.items()):
+        while not (all(open_levels.get(level + index * (not opened), opened) == opened for index in range(len(group)))
+                   and all(clear(member, level if opened else level + index, opened and index > 0)
+                           for index, member in enumerate(group))):
             level += 1
-        levels[net] = level
-    return levels
+        for index, member in enumerate(group):
+            levels[member] = level if opened else level + index
+            open_levels[levels[member]] = opened
+        if opened:
+            upper.update(group[1:])
+    return levels, upper
 
 
 def draw_part(drawing, name, groups, nets, contact_right, banded):
@@ -621,6 +642,8 @@ def main():
     guarded = list(dict.fromkeys([net for net in guarded if not any(net in pair for pair in side_nets)]
                                  + [net for pair in side_nets for net in pair]))
     partners = {net: pair for pair in side_nets for net in pair}
+    open_pairs = [[ports.get(net, f"{name}_{net}") for net in OPEN] for name, ports in slices.items()]
+    open_partners = {first: second for first, second in open_pairs} | {second: first for first, second in open_pairs}
     risen = {ports.get(net, f"{name}_{net}") for net in RISEN for name, ports in slices.items()}
     channels = {}
     for number, row, _, terminals, _, _ in parts:
@@ -732,22 +755,27 @@ def main():
             draw_bands(drawing, stubs, band_x, row, y, y + height)
         channel = y + height + 800 + BAND * len(BANDED) * any(stubs[row])
         stack = [net for net in guarded if net in spans[row]]
-        levels = guard_levels(stack, spans[row])
-        depth = max(levels.values(), default=-1) + 1
-        tracks = {SHIELD: [2 * index for index in range(depth + 1)]}
-        tracks.update({net: [2 * level + 1] for net, level in levels.items()})
+        levels, upper = guard_levels(stack, spans[row], partners, open_partners)
+        heights, shields, top = {}, [0], 0
+        for level in range(max(levels.values(), default=-1) + 1):
+            members = [net for net, placed in levels.items() if placed == level]
+            step = OPEN_PITCH if any(net in open_partners for net in members) else GUARD_PITCH
+            heights.update({net: top + step * (1 + (net in upper)) for net in members})
+            top += step * (2 + (step == OPEN_PITCH))
+            shields.append(top)
         plain = {net: span for net, span in spans[row].items() if net not in guarded and net != SHIELD}
-        tracks.update({net: [index + 2 * depth + 1] for net, index in assign_tracks(plain).items()})
+        plain_tracks = assign_tracks(plain)
+        count = max(plain_tracks.values(), default=-1) + 1
         # A VSSA track tops a channel under a row with banded terminals, so that the plain tracks
         # stay off the row's HIN and REF contacts.
         if row + 1 < len(layout_rows) and any(stubs[row + 1]):
-            tracks[SHIELD].append(max(index for indices in tracks.values() for index in indices) + 1)
+            shields.append(top + (count + 1) * TRACK_PITCH)
         shielded = [spans[row][net] for net in stack + [SHIELD]]
         spans[row][SHIELD] = (min(left for left, _ in shielded), max(right for _, right in shielded))
-        guard_top = channel + TRACK_WIDTH // 2 + 2 * depth * GUARD_PITCH
-        centres.append({net: [channel + TRACK_WIDTH // 2 + index * GUARD_PITCH if index <= 2 * depth else
-                              guard_top + (index - 2 * depth) * TRACK_PITCH for index in indices]
-                        for net, indices in tracks.items()})
+        bottom = channel + TRACK_WIDTH // 2
+        centres.append({SHIELD: [bottom + height for height in shields]}
+                       | {net: [bottom + height] for net, height in heights.items()}
+                       | {net: [bottom + top + (index + 1) * TRACK_PITCH] for net, index in plain_tracks.items()})
         for net, (left, right) in spans[row].items():
             for middle in centres[row][net]:
                 drawing.box(MET3, left, middle - TRACK_WIDTH // 2, right, middle + TRACK_WIDTH // 2)
