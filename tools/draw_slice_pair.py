@@ -658,10 +658,17 @@ def main():
         used = set().union(*(channels.get(net, set()) for net in pair))
         for net in pair:
             channels[net] = set(used)
+    # The drains of a comparator share one shielded pair of spines, two columns from each other
+    # and from the shields, as they share a slot in the channels.
     spines = []
     for net in sorted((net for net, used in channels.items() if len(used) > 1 and net != SHIELD),
                       key=lambda net: spine_order(net, slices)):
-        if net in guarded:
+        if net in open_partners and open_partners[net] in spines:
+            continue
+        if net in open_partners:
+            spines += [SHIELD] * (not spines or spines[-1] != SHIELD) + [None, None, net, None, None,
+                                                                         open_partners[net], None, None, SHIELD]
+        elif net in guarded:
             spines += [SHIELD] * (not spines or spines[-1] != SHIELD) + [None, net, None, SHIELD]
         else:
             spines.append(net)
