@@ -52,6 +52,7 @@ SPINE_STEP = 4 * COLUMN     # between the shielded spines of one slice
 NEUTRAL_SETBACK = 4 * COLUMN    # more for a device with its drain on both sides of a banded gate
 SWITCH_SETBACK = 6 * COLUMN     # more for an input switch's metal, whose far side (HOLD) moves while HIN floats
 SWITCH_OVERHANG = 145           # licon centre to gate edge of an input switch, as in the schematic's ad
+NEUTRAL_OVERHANG = 1400         # the same for a neutraliser, farther out to level HIN's coupling to the two drains
 
 # PLACEMENT ORDER
 # Rows of each slice, bottom up, each a list of (section of slice_core, device names) from the
@@ -282,17 +283,22 @@ def draw_device(drawing, device, nets, x0, contact=True, banded=(), last=False, 
     if {drain, gate, source} & set(banded):
         pitch += 4 * COLUMN     # keeps the contacts of a banded net's device away from its gate
     # An input switch keeps its contacts next to the gate, because junction area on HOLD and HIN
-    # leaks at the hot corner. Li carries them out by the setbacks, to where the metal starts.
+    # leaks at the hot corner. The input pair and the neutralisers keep theirs close as well,
+    # because junction area on the drains weakens the offset trim as wiring does. Li carries them
+    # out by the setbacks, to where the metal starts.
     switch = bool({drain, source} & set(banded)) and gate not in banded and fingers == 1
+    short = None
+    if fingers == 1 and (switch or gate in banded):
+        overhang = NEUTRAL_OVERHANG if gate in banded and drain == source else SWITCH_OVERHANG
+        short = 2 * overhang + length
     if switch:
-        short = 2 * SWITCH_OVERHANG + length
         pitch += SWITCH_SETBACK
     if gate in banded and drain == source:
         # A neutraliser's gate sees its drain on both sides, so its contacts sit farther out than
         # the input pair's, which levels the gate's coupling to the two drains.
         pitch += NEUTRAL_SETBACK
     right = x0 + fingers * pitch
-    ends = (x0 + (pitch - short) // 2, right - (pitch - short) // 2) if switch else (x0, right)
+    ends = (x0 + (pitch - short) // 2, right - (pitch - short) // 2) if short else (x0, right)
     drawing.box(DIFF, ends[0] - CONTACT_SIDE, y0, ends[1] + CONTACT_SIDE, y1)
     drawing.box(PSDM if device.model.startswith("pfet") else NSDM, ends[0] - CONTACT_SIDE - 125, y0 - 125,
                 ends[1] + CONTACT_SIDE + 125, y1 + 125)
@@ -300,7 +306,7 @@ def draw_device(drawing, device, nets, x0, contact=True, banded=(), last=False, 
     for index in range(fingers + 1):
         x = x0 + index * pitch
         net = drain if index % 2 != flipped else source
-        if switch:
+        if short:
             column = contact_column(drawing, ends[index], y0, y1, net in banded, reach=x)
         else:
             column = contact_column(drawing, x, y0, y1, net in banded)
