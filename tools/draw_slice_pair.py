@@ -70,8 +70,8 @@ ROWS = [[("OFFSET TRIM", r"XCH\d+")],
         [("INPUT ISOLATION", ALL)]]
 EXTRA_ROW = 2
 # Devices drawn with the drain on the left: the second of each pair in slice A, the first in its
-# mirror image, slice B. Each drain of the input pair then faces the other side's drain, and the
-# regeneration pair's outputs face each other, so that both drains see alike neighbours.
+# mirror image, slice B. Each drain of the input pair then faces the other side's drain, as do the
+# precharge drains and the regeneration pair's outputs, so that both drains see alike neighbours.
 FLIPPED = [("XMH1", "XMR1"), ("XMR2", "XMH2"), ("XMNH", "XMNR"), ("XPDH", "XPDR")]
 # Nets of slice_core that are shielded in the channels and spines, because a kick or an
 # unequal coupling on them is an offset.
@@ -268,7 +268,7 @@ def contact_column(drawing, x, y0, y1, bare=False, reach=None):
 
 def draw_device(drawing, device, nets, x0, contact=True, banded=(), last=False, flipped=False):
     """One device of m fingers with its first contact column at x0; returns its terminals, right end, top and gate bar.
-    The gate contact sits at the left end, or at the right end if last."""
+    The gate contact sits at the left end, or at the right end if last. A flipped device has its drain on the left."""
     length, width = nm(device.l), nm(device.w)
     pitch = 2 * COLUMN * -(-(length + 280) // (2 * COLUMN))
     fingers = device.m
@@ -294,8 +294,8 @@ def draw_device(drawing, device, nets, x0, contact=True, banded=(), last=False, 
     if switch:
         pitch += SWITCH_SETBACK
     if gate in banded and drain == source:
-        # A neutraliser's gate sees its drain on both sides, so its contacts sit farther out than
-        # the input pair's, which levels the gate's coupling to the two drains.
+        # A neutraliser's gate sees its drain on both sides, so its contacts and metal sit farther
+        # out than the input pair's, which levels the gate's coupling to the two drains.
         pitch += NEUTRAL_SETBACK
     right = x0 + fingers * pitch
     ends = (x0 + (pitch - short) // 2, right - (pitch - short) // 2) if short else (x0, right)
