@@ -43,6 +43,7 @@ DIFF_BOTTOM = 700           # difftap.3 from the tap strip
 TRACK_WIDTH = 330
 TRACK_PITCH = 660
 GUARD_PITCH = 990           # guarded tracks and their shields, to keep their capacitance down
+OPEN_PITCH = 1980           # the two drains of a comparator and the shields on either side of them
 SECTION_GAP = 5 * COLUMN    # keeps wells and implants of unlike sections apart
 CAP_CLEARANCE = 1500        # capm.2b: 1.2 um from the bottom plate to other met3
 CAP_GAP = 1000              # capm.2a between capacitors on one bottom plate
@@ -51,6 +52,7 @@ SPINE_STEP = 4 * COLUMN     # between the shielded spines of one slice
 NEUTRAL_SETBACK = 4 * COLUMN    # more for a device with its drain on both sides of a banded gate
 SWITCH_SETBACK = 6 * COLUMN     # more for an input switch's metal, whose far side (HOLD) moves while HIN floats
 SWITCH_OVERHANG = 145           # licon centre to gate edge of an input switch, as in the schematic's ad
+NEUTRAL_OVERHANG = 1400         # the same for a neutraliser, farther out to level HIN's coupling to the two drains
 
 # PLACEMENT ORDER
 # Rows of each slice, bottom up, each a list of (section of slice_core, device names) from the
@@ -61,18 +63,26 @@ SWITCH_OVERHANG = 145           # licon centre to gate edge of an input switch, 
 ALL = r".*"
 ROWS = [[("OFFSET TRIM", r"XCH\d+")],
         [("TRIM INVERTERS", ALL), ("OFFSET TRIM", r"XCR\d+")],
-        [("OUTPUT LATCH", ALL), ("REGENERATION", ALL), ("PRECHARGE", ALL), ("STROBE PHASES", ALL),
-         ("TAIL", ALL), ("NEUTRALISERS", r"XNH\d+"), ("INPUT PAIR", r"XM[HR]\d+"), ("INPUT PAIR", ALL),
-         ("NEUTRALISERS", ALL)],
+        [("OUTPUT LATCH", ALL), ("STROBE PHASES", ALL), ("TAIL", ALL), ("REGENERATION", r"XMP\w+"),
+         ("PRECHARGE", r"XPO\w+"), ("PRECHARGE", ALL), ("REGENERATION", ALL), ("INPUT PAIR", r"XM[HR]\d+"),
+         ("INPUT PAIR", ALL), ("NEUTRALISERS", r"XNH\d+"), ("NEUTRALISERS", ALL)],
         [("TAP SWITCHES", ALL), ("INPUT ISOLATION", r"X\w+I")],
         [("INPUT ISOLATION", ALL)]]
 EXTRA_ROW = 2
+# Devices drawn with the drain on the left: the second of each pair in slice A, the first in its
+# mirror image, slice B. Each drain of the input pair then faces the other side's drain, as do the
+# precharge drains and the regeneration pair's outputs, so that both drains see alike neighbours.
+FLIPPED = [("XMH1", "XMR1"), ("XMR2", "XMH2"), ("XMNH", "XMNR"), ("XPDH", "XPDR")]
 # Nets of slice_core that are shielded in the channels and spines, because a kick or an
 # unequal coupling on them is an offset.
 GUARDED = ["REF", "HIN", "hold_drain", "ref_drain", "hold_out", "ref_out", "set", "reset"]
 # The two sides of each comparator. Their wires run in the same rows and their tracks in each
 # channel span the same length between the same shields, so that the wiring loads both alike.
 SIDES = [("hold_drain", "ref_drain"), ("hold_out", "ref_out"), ("set", "reset")]
+# The drains share one shielded slot of each channel, wider than the others, with no shield between
+# them. Each then sees one shield and the other drain, which moves with it in common mode, so that
+# less of their load discharges at every strobe.
+OPEN = ("hold_drain", "ref_drain")
 # REF and HIN float on about 95 fF each during the strobe, so a fraction of a fF from any moving
 # net is an offset, and the two must see alike coupling. Each runs on li under a grounded met1
 # roof above its rows, and on met1 under a met2 roof in a spine of its own, so that no other wire
@@ -256,35 +266,47 @@ def contact_column(drawing, x, y0, y1, bare=False, reach=None):
     return high
 
 
-def draw_device(drawing, device, nets, x0, contact=True, banded=()):
-    """One device of m fingers with its first contact column at x0; returns its terminals, right end, top and gate bar."""
+def draw_device(drawing, device, nets, x0, contact=True, banded=(), last=False, flipped=False):
+    """One device of m fingers with its first contact column at x0; returns its terminals, right end, top and gate bar.
+    The gate contact sits at the left end, or at the right end if last. A flipped device has its drain on the left."""
     length, width = nm(device.l), nm(device.w)
     pitch = 2 * COLUMN * -(-(length + 280) // (2 * COLUMN))
     fingers = device.m
     y0, y1 = DIFF_BOTTOM, DIFF_BOTTOM + width
     drain, gate, source = (nets[net] for net in device.nets[:3])
+    # A short MOS capacitor takes one column a finger, which halves its poly bar, and its gate
+    # contact goes outside the end finger, clear of the contact columns. The trim units' bars
+    # are the comparator drains' largest load to the substrate.
+    compact = drain == source and gate not in banded and COLUMN * -(-(length + 280) // COLUMN) < pitch
+    if compact:
+        pitch = COLUMN
     if {drain, gate, source} & set(banded):
         pitch += 4 * COLUMN     # keeps the contacts of a banded net's device away from its gate
     # An input switch keeps its contacts next to the gate, because junction area on HOLD and HIN
-    # leaks at the hot corner. Li carries them out by the setbacks, to where the metal starts.
+    # leaks at the hot corner. The input pair and the neutralisers keep theirs close as well,
+    # because junction area on the drains weakens the offset trim as wiring does. Li carries them
+    # out by the setbacks, to where the metal starts.
     switch = bool({drain, source} & set(banded)) and gate not in banded and fingers == 1
+    short = None
+    if fingers == 1 and (switch or gate in banded):
+        overhang = NEUTRAL_OVERHANG if gate in banded and drain == source else SWITCH_OVERHANG
+        short = 2 * overhang + length
     if switch:
-        short = 2 * SWITCH_OVERHANG + length
         pitch += SWITCH_SETBACK
     if gate in banded and drain == source:
-        # A neutraliser's gate sees its drain on both sides, so its contacts sit farther out than
-        # the input pair's, which levels the gate's coupling to the two drains.
+        # A neutraliser's gate sees its drain on both sides, so its contacts and metal sit farther
+        # out than the input pair's, which levels the gate's coupling to the two drains.
         pitch += NEUTRAL_SETBACK
     right = x0 + fingers * pitch
-    ends = (x0 + (pitch - short) // 2, right - (pitch - short) // 2) if switch else (x0, right)
+    ends = (x0 + (pitch - short) // 2, right - (pitch - short) // 2) if short else (x0, right)
     drawing.box(DIFF, ends[0] - CONTACT_SIDE, y0, ends[1] + CONTACT_SIDE, y1)
     drawing.box(PSDM if device.model.startswith("pfet") else NSDM, ends[0] - CONTACT_SIDE - 125, y0 - 125,
                 ends[1] + CONTACT_SIDE + 125, y1 + 125)
     terminals = []
     for index in range(fingers + 1):
         x = x0 + index * pitch
-        net = drain if index % 2 else source
-        if switch:
+        net = drain if index % 2 != flipped else source
+        if short:
             column = contact_column(drawing, ends[index], y0, y1, net in banded, reach=x)
         else:
             column = contact_column(drawing, x, y0, y1, net in banded)
@@ -296,7 +318,9 @@ def draw_device(drawing, device, nets, x0, contact=True, banded=()):
     for index in range(fingers):
         x = left_edge + index * pitch
         drawing.box(POLY, x, y0 - 130, x + length, y1 + 170)
-    gate_x, gate_y = x0 + pitch // 2, y1 + 335
+    gate_x, gate_y = x0 + pitch // 2 + (fingers - 1) * pitch * last, y1 + 335
+    if compact:
+        gate_x = right + COLUMN if last else x0 - COLUMN
     bar = (min(left_edge, gate_x - 135), max(left_edge + (fingers - 1) * pitch + length, gate_x + 135))
     drawing.box(POLY, bar[0], y1 + 170, bar[1], y1 + 500)
     if not contact:
@@ -354,7 +378,9 @@ def draw_section(drawing, group, nets, x_feed, contact_right, banded):
         bars = []
         for index, device in enumerate(run):
             contact = index == (len(run) - 1 if contact_right else 0)
-            found, right, top, bar = draw_device(drawing, device, nets[device.name], x, contact, banded)
+            flipped = device.name in {pair[contact_right] for pair in FLIPPED}
+            found, right, top, bar = draw_device(drawing, device, nets[device.name], x, contact, banded, contact_right,
+                                                 flipped)
             terminals += found
             tops.append(top)
             bars.append(bar)
@@ -538,6 +564,37 @@ def assign_tracks(spans):
     return tracks
 
 
+def guard_levels(stack, spans, sides, partners):
+    """Guarded nets in order, each on the lowest level of the shielded stack where it clears the
+    nets already there by 1 um. The two slices' nets lie apart, so they share levels, which keeps
+    the columns that rise through the stack short. The two sides of a comparator take one open
+    slot if they are partners there, and otherwise two levels, one above the other, on which no
+    open slot lies. Returns the levels and the nets placed in the upper half of an open slot."""
+    levels, upper, open_levels = {}, set(), {}
+
+    def clear(net, level, upper_half=False):
+        left, right = spans[net]
+        return not any(levels[other] == level and (other in upper) == upper_half
+                       and spans[other][0] - 1000 < right and left < spans[other][1] + 1000 for other in levels)
+
+    for net in stack:
+        if net in levels:
+            continue
+        group = [member for member in sides.get(net, [net]) if member in stack]
+        opened = net in partners
+        level = 0
+        while not (all(open_levels.get(level + index * (not opened), opened) == opened for index in range(len(group)))
+                   and all(clear(member, level if opened else level + index, opened and index > 0)
+                           for index, member in enumerate(group))):
+            level += 1
+        for index, member in enumerate(group):
+            levels[member] = level if opened else level + index
+            open_levels[levels[member]] = opened
+        if opened:
+            upper.update(group[1:])
+    return levels, upper
+
+
 def draw_part(drawing, name, groups, nets, contact_right, banded):
     """A row of one slice in its own cell, from x = 0; returns its cell, terminals, width and top."""
     part = drawing.part(name)
@@ -591,6 +648,8 @@ def main():
     guarded = list(dict.fromkeys([net for net in guarded if not any(net in pair for pair in side_nets)]
                                  + [net for pair in side_nets for net in pair]))
     partners = {net: pair for pair in side_nets for net in pair}
+    open_pairs = [[ports.get(net, f"{name}_{net}") for net in OPEN] for name, ports in slices.items()]
+    open_partners = {first: second for first, second in open_pairs} | {second: first for first, second in open_pairs}
     risen = {ports.get(net, f"{name}_{net}") for net in RISEN for name, ports in slices.items()}
     channels = {}
     for number, row, _, terminals, _, _ in parts:
@@ -605,10 +664,17 @@ def main():
         used = set().union(*(channels.get(net, set()) for net in pair))
         for net in pair:
             channels[net] = set(used)
+    # The drains of a comparator share one shielded pair of spines, two columns from each other
+    # and from the shields, as they share a slot in the channels.
     spines = []
     for net in sorted((net for net, used in channels.items() if len(used) > 1 and net != SHIELD),
                       key=lambda net: spine_order(net, slices)):
-        if net in guarded:
+        if net in open_partners and open_partners[net] in spines:
+            continue
+        if net in open_partners:
+            spines += [SHIELD] * (not spines or spines[-1] != SHIELD) + [None, None, net, None, None,
+                                                                         open_partners[net], None, None, SHIELD]
+        elif net in guarded:
             spines += [SHIELD] * (not spines or spines[-1] != SHIELD) + [None, net, None, SHIELD]
         else:
             spines.append(net)
@@ -702,20 +768,27 @@ def main():
             draw_bands(drawing, stubs, band_x, row, y, y + height)
         channel = y + height + 800 + BAND * len(BANDED) * any(stubs[row])
         stack = [net for net in guarded if net in spans[row]]
-        tracks = {SHIELD: [2 * index for index in range(len(stack) + 1)]}
-        tracks.update({net: [2 * index + 1] for index, net in enumerate(stack)})
+        levels, upper = guard_levels(stack, spans[row], partners, open_partners)
+        heights, shields, top = {}, [0], 0
+        for level in range(max(levels.values(), default=-1) + 1):
+            members = [net for net, placed in levels.items() if placed == level]
+            step = OPEN_PITCH if any(net in open_partners for net in members) else GUARD_PITCH
+            heights.update({net: top + step * (1 + (net in upper)) for net in members})
+            top += step * (2 + (step == OPEN_PITCH))
+            shields.append(top)
         plain = {net: span for net, span in spans[row].items() if net not in guarded and net != SHIELD}
-        tracks.update({net: [index + 2 * len(stack) + 1] for net, index in assign_tracks(plain).items()})
+        plain_tracks = assign_tracks(plain)
+        count = max(plain_tracks.values(), default=-1) + 1
         # A VSSA track tops a channel under a row with banded terminals, so that the plain tracks
         # stay off the row's HIN and REF contacts.
         if row + 1 < len(layout_rows) and any(stubs[row + 1]):
-            tracks[SHIELD].append(max(index for indices in tracks.values() for index in indices) + 1)
+            shields.append(top + (count + 1) * TRACK_PITCH)
         shielded = [spans[row][net] for net in stack + [SHIELD]]
         spans[row][SHIELD] = (min(left for left, _ in shielded), max(right for _, right in shielded))
-        guard_top = channel + TRACK_WIDTH // 2 + 2 * len(stack) * GUARD_PITCH
-        centres.append({net: [channel + TRACK_WIDTH // 2 + index * GUARD_PITCH if index <= 2 * len(stack) else
-                              guard_top + (index - 2 * len(stack)) * TRACK_PITCH for index in indices]
-                        for net, indices in tracks.items()})
+        bottom = channel + TRACK_WIDTH // 2
+        centres.append({SHIELD: [bottom + height for height in shields]}
+                       | {net: [bottom + height] for net, height in heights.items()}
+                       | {net: [bottom + top + (index + 1) * TRACK_PITCH] for net, index in plain_tracks.items()})
         for net, (left, right) in spans[row].items():
             for middle in centres[row][net]:
                 drawing.box(MET3, left, middle - TRACK_WIDTH // 2, right, middle + TRACK_WIDTH // 2)
