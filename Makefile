@@ -5,7 +5,7 @@ COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/sirocco_cosim.so
 COSIM_SOURCES := rtl/sirocco_cosim.sv rtl/sirocco_ctrl.sv
 
-.PHONY: all netlists layout picture crossed cosim test convert check signoff clean
+.PHONY: all netlists layout picture crossed pair-codes cosim test convert check signoff clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -72,6 +72,11 @@ CROSSED := ss_cold_typical_rc,ff_hot_low_supply,ss_cold_low_rc,ff_hot_high_rc
 crossed: cosim layout
 	signoff sim benches/crossed.toml droop --corner $(CROSSED) -j $(SIGNOFF_JOBS) --out build/signoff/crossed.droop
 	signoff sim benches/crossed.toml model --corner $(CROSSED) --samples 2 -j $(SIGNOFF_JOBS) --out build/signoff/crossed.model
+
+# Offsets of the drawn pair at five fixed trim codes, the trim step and range as drawn;
+# outside CI, run after a change of the layout.
+pair-codes: layout
+	signoff sim benches/pair_codes.toml codes --corner tt,ss_cold,ff_hot --samples 0 -j $(SIGNOFF_JOBS) --out build/signoff/pair_codes
 
 # HOUSEKEEPING
 

@@ -261,17 +261,40 @@ HIN and REF wired unequally
    REF's switch row does, and every band of a row starts at the farthest stub of either net,
    which leaves 0.30 and 0.33 fF between HIN and REF.
 
-Drawn slices beyond the trim range in the pair bench (open)
+Drawn slices beyond the trim range in the pair bench
    In the CI run of b42d95e the pair bench's fixed-seed sample 3 left slice B at trim code
-   127, 1.77 mV off after trim at tt and 3.82 mV at ss_cold, and slice A at 104 and 116.
-   The drawn comparators spread about twice as widely before trim as the schematic ones
-   (trim codes 21 to 127 in the pair bench and 48 to 110 in convert, against 49 to 86 for
-   the schematic slices), while the same drawn pair trims within range in all nine convert
-   runs. Each sample draws its own mismatch per circuit, so the two benches do not draw the
-   same devices alike. The extracted pair also draws every trim unit on its own, while each
-   of the schematic's trim devices with m = 2 to 32 shares one draw, so the schematic and
-   the drawn slices do not carry the same mismatch. The cause is not found yet. Listed in
-   signoff/pending.
+   127, 1.77 mV off after trim at tt and 3.82 mV at ss_cold, and the drawn slices took trim
+   codes 21 to 127 against 49 to 86 for the schematic ones. The spread in codes came from a
+   short trim step, not from a wider offset. A bench that reads both slices' offsets at
+   fixed codes (0, 32, 64, 96 and 127, tt, no mismatch) gave -7.5 to +8.7 mV for the drawn
+   slice A and -27.1 to +29.1 mV for the schematic pair, and -11.1 to +13.4 mV for the
+   schematic pair with 60 fF added to each drain. Each drawn drain carried 66 to 72 fF of
+   wiring (58 fF to ground on slice A), which the trim capacitors' charge must share. The
+   redrawn pair has 41 to 42 fF on each drain, within 0.4 fF between the two drains of a
+   slice: the trim rows' gate contacts sit at the spine end, the trim units are drawn one
+   column a finger, the drain devices sit next to the input pair, and the two drains of a
+   comparator share one shielded slot in each channel and one pair of spines. The fixed-code
+   bench now gives -12.0 to +12.6 mV (0.19 mV a code), and sample 3 trims at codes 44 and 35.
+   The rest is the trim rows' poly bars, the columns through the bands, the tracks and about
+   24 um2 of drain junction against 5 in the schematic.
+
+   The same search found that the schematic's trim devices with m = 2 to 32 each drew one
+   mismatch for all their units, while the drawn slices draw every unit on its own. Each
+   such device now has mult equal to m, which the kit's models use to scale the draw to the
+   device's whole area.
+
+Trim gate contact on the far finger of the drawn pair
+   The layout script put a run's gate contact on the first finger of the run's contacting
+   device, which in slice A was the 32-finger XCH6 or XCR6, so slice A's trim tracks ran
+   30 um farther than slice B's and its drains carried about 12 fF more. The contact now
+   sits on the end finger nearest the spine.
+
+Drains unbalanced by the drawn bands
+   With the input pair mirrored to face the drains, hold_drain carried about 2 fF more than
+   ref_drain, because the neutralisers left of the pair lay partly outside the HIN and REF
+   bands and their columns crossed fewer grounded roofs. Both neutraliser groups now sit
+   beyond the pair, which leaves 0.3 fF. Moving their contacts next to the gate then coupled
+   HIN 0.149 fF to ref_drain against 0.103 fF to hold_drain, so their contacts sit 1.4 um out.
 
 Whole converter
 ---------------

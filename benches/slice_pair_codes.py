@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+import os
+import pathlib
+import subprocess
+
+import slice_pair
+
+CODES = [0, 32, 64, 96, 127]
+NAMES = ["cmp_a", "cmp_b", "tap_level", "decision_a", "decision_b", "errors", "bitval", "bitvolt", "code_a",
+         "code_b", "halfwidth", "steps", "low", "high", "count", "mid", "vin", "edge", "error_level",
+         "offset_a", "offset_b"]
+
+
+def driver(deck_name, vdd):
+    lines = ["* slice_pair offsets at fixed trim codes", ".control", "set noaskquit"]
+    lines += [f"let {name} = 0" for name in NAMES]
+    lines += [f"source {deck_name}", "save v(A_CMP) v(B_CMP) v(tap128)"]
+    lines += slice_pair.switches("TRACK", vdd)
+    for code in CODES:
+        lines += [f"let code_a = {code}", f"let code_b = {code}"]
+        lines += slice_pair.set_code("A", "code_a", vdd) + slice_pair.set_code("B", "code_b", vdd)
+        for side in ("a", "b"):
+            lines += slice_pair.search(side, 0.0512, 11)
+        lines.append(f"echo CODE {code} $&offset_a $&offset_b")
+    lines += ["echo ERRORS $&errors", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    header, netlist, workdir, corner, vdd = slice_pair.environment()
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text("set num_threads=1\n")
+    (workdir / "slice_pair.cir").write_text(slice_pair.deck(os.path.abspath(header), os.path.abspath(netlist),
+                                                            corner, vdd))
+    (workdir / "slice_pair_codes.sp").write_text(driver("slice_pair.cir", vdd))
+
+    log_path = workdir / "slice_pair_codes.log"
+    run = subprocess.run(["ngspice", "-b", "slice_pair_codes.sp"], cwd=workdir, stdout=subprocess.PIPE,
+                         stderr=subprocess.STDOUT, text=True)
+    log_path.write_text(run.stdout)
+    if run.returncode != 0:
+        slice_pair.fail(f"ngspice exited with {run.returncode}, see {log_path}")
+    rows = {int(words[1]): [float(value) for value in words[2:]]
+            for words in (line.split() for line in run.stdout.splitlines()) if words[:1] == ["CODE"]}
+    errors = [line.split()[1] for line in run.stdout.splitlines() if line.startswith("ERRORS")]
+    if sorted(rows) != CODES or errors != ["0"]:
+        slice_pair.fail(f"unmeasured strobe or offset outside +-51 mV, see {log_path}")
+
+    for code in CODES:
+        for side, value in zip("ab", rows[code]):
+            print(f"offset_{side}_code{code}_mv = {value * 1e3:.3f}")
+    steps = [(rows[127][index] - rows[0][index]) / 127 for index in range(2)]
+    print(f"trim_step_mv = {min(steps) * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    main()
