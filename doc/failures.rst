@@ -276,9 +276,9 @@ Drawn slices beyond the trim range in the pair bench
    comparator share one shielded slot in each channel and one pair of spines. The fixed-code
    bench (make pair-codes) now gives -12.0 to +12.6 mV at tt (0.19 mV a code), -9.0 to +10.0
    mV at ss_cold and -15.3 to +17.5 mV at ff_hot, and the pair bench trims every sample at
-   every corner within 0.38 mV, with codes 26 to 104.
-   The rest is the trim rows' poly bars, the columns through the bands, the tracks and about
-   24 um2 of drain junction against 5 in the schematic. That still leaves the drawn trim short
+   every corner within 0.38 mV, with codes 26 to 104. What remains on each drain is the trim
+   row's poly bar, the columns through the bands, the tracks and about 24 um2 of junction
+   against 5 in the schematic. That still leaves the drawn trim short
    of the plan's 20 mV on either side at tt and ss_cold (listed in signoff/pending).
 
    The same search found that the schematic's trim devices with m = 2 to 32 each drew one
