@@ -117,6 +117,7 @@ make check            # test command: co-simulation library, pair layout, unit t
 make convert          # the main job: the whole converter at the typical corner
 make layout           # build/gds/slice_pair.gds from tools/draw_slice_pair.py
 make crossed          # block benches at the crossed corners of benches/crossed.toml, outside CI
+make pair-codes       # the drawn pair's offsets at five fixed trim codes at each corner, outside CI
 ```
 
 `make convert` runs `signoff sim signoff/sirocco.toml convert --corner tt --samples 0`. The
