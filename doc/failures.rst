@@ -408,5 +408,9 @@ Convert run over its CPU budget
      codes and bounds at all three corners (about 18,000 time points and 70,000
      iterations, against 25,000 and 87,000).
 
-   The bench uses xtrtol=3. One run still takes about 14 CPU minutes against 10, so the
-   row stays listed in signoff/pending.
+   - xtrtol=3 with reltol=2e-4: 709 s at ss_cold and 749 s at ff_hot, but at ss_cold the
+     252.5 LSB input read 253 where reltol=1e-4 reads 252 (layout of d02afb2), so reltol
+     stays at 1e-4.
+
+   The bench uses xtrtol=3. One run still takes 14 CPU minutes on a quiet machine and about
+   18 with eight runs at once, against 10, so the row stays listed in signoff/pending.
