@@ -236,21 +236,27 @@ def driver(deck_name, vdd):
     return "\n".join(lines) + "\n"
 
 
-def main():
+def simulate(make_driver, name):
+    """Writes the pair's deck and a driver, runs ngspice on them; returns its output and log."""
     header, netlist, workdir, corner, vdd = environment()
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text("set num_threads=1\n")
     (workdir / "slice_pair.cir").write_text(deck(os.path.abspath(header), os.path.abspath(netlist), corner, vdd))
-    (workdir / "slice_pair.sp").write_text(driver("slice_pair.cir", vdd))
+    (workdir / f"{name}.sp").write_text(make_driver("slice_pair.cir", vdd))
 
-    log_path = workdir / "slice_pair.log"
-    run = subprocess.run(["ngspice", "-b", "slice_pair.sp"], cwd=workdir, stdout=subprocess.PIPE,
+    log_path = workdir / f"{name}.log"
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=subprocess.PIPE,
                          stderr=subprocess.STDOUT, text=True)
     log_path.write_text(run.stdout)
     if run.returncode != 0:
         fail(f"ngspice exited with {run.returncode}, see {log_path}")
-    results = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("RESULT")]
+    return run.stdout, log_path
+
+
+def main():
+    output, log_path = simulate(driver, "slice_pair")
+    results = [line.split()[1:] for line in output.splitlines() if line.startswith("RESULT")]
     if len(results) != 1 or len(results[0]) != 5:
         fail(f"no result, see {log_path}")
     try:

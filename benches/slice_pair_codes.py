@@ -1,8 +1,4 @@
 #!/usr/bin/env python3
-import os
-import pathlib
-import subprocess
-
 import slice_pair
 
 CODES = [0, 32, 64, 96, 127]
@@ -27,23 +23,10 @@ def driver(deck_name, vdd):
 
 
 def main():
-    header, netlist, workdir, corner, vdd = slice_pair.environment()
-    workdir = pathlib.Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text("set num_threads=1\n")
-    (workdir / "slice_pair.cir").write_text(slice_pair.deck(os.path.abspath(header), os.path.abspath(netlist),
-                                                            corner, vdd))
-    (workdir / "slice_pair_codes.sp").write_text(driver("slice_pair.cir", vdd))
-
-    log_path = workdir / "slice_pair_codes.log"
-    run = subprocess.run(["ngspice", "-b", "slice_pair_codes.sp"], cwd=workdir, stdout=subprocess.PIPE,
-                         stderr=subprocess.STDOUT, text=True)
-    log_path.write_text(run.stdout)
-    if run.returncode != 0:
-        slice_pair.fail(f"ngspice exited with {run.returncode}, see {log_path}")
+    output, log_path = slice_pair.simulate(driver, "slice_pair_codes")
     rows = {int(words[1]): [float(value) for value in words[2:]]
-            for words in (line.split() for line in run.stdout.splitlines()) if words[:1] == ["CODE"]}
-    errors = [line.split()[1] for line in run.stdout.splitlines() if line.startswith("ERRORS")]
+            for words in (line.split() for line in output.splitlines()) if words[:1] == ["CODE"]}
+    errors = [line.split()[1] for line in output.splitlines() if line.startswith("ERRORS")]
     if sorted(rows) != CODES or errors != ["0"]:
         slice_pair.fail(f"unmeasured strobe or offset outside +-51 mV, see {log_path}")
 
