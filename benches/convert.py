@@ -126,9 +126,9 @@ XCORE {core_pins} core
 * codes and offset bounds. Keep reltol at 1e-4, because 2e-4 saved another 13% but turned the
 * code of an input half an LSB from its threshold. The strobes and edges set their own steps,
 * so a 50 ns maximum costs nothing there. ngspice cuts trtol to 1 for the whole circuit when
-* there is an XSPICE device, here the controller; xtrtol=3 takes 40% off the CPU time with the
-* same trim codes, codes and offset bounds at tt, ss_cold and ff_hot, and 7 lost the bounds
-* at ff_hot.
+* there is an XSPICE device, here the controller; xtrtol=3 takes about a third off the CPU time
+* with the same trim codes, codes and offset bounds at tt, ss_cold and ff_hot, and 7 lost the
+* bounds at ff_hot.
 .options reltol=1e-4 method=trap bypass=1 klu
 .option acct
 .save {saves}

@@ -193,16 +193,18 @@ through by hand. These findings changed the design as follows.
        netlist with isolated inputs gave 0.012 mV. The block run was not repeated on the
        final netlists (listed in signoff/pending). convert with the extracted pair reads
        every input within 1 LSB at tt, ss_cold and ff_hot with three samples each, and
-       both drawn comparators trim within the range (CI run of b42d95e).
+       both drawn comparators trim within the range (CI run of 8fbbeb4).
    * - V4
      - serious
      - One convert run took 1,479 s of ngspice CPU at ss_cold against 600 s, and the whole
        sign-off run was far over the time that CI must keep to.
      - The bench's .spiceinit now sets ngbehavior=hsa and ng_nomodcheck (set-up from 270 s
-       to 16 s), the readout takes one settling and four bracket steps, and the transient
-       uses trapezoidal steps with bypass and a 50 ns maximum (see doc/failures.rst).
-     - Each convert log prints ngspice's accounting. 968 s at ss_cold on the old slices,
-       about 1,600 s on the new ones with the drawn pair. Listed in signoff/pending.
+       to 16 s), the readout takes one settling and four bracket steps, the transient uses
+       trapezoidal steps with bypass and a 50 ns maximum, and xtrtol=3 undoes ngspice's
+       trtol of 1 for circuits with an XSPICE device (see doc/failures.rst).
+     - Each convert log prints ngspice's accounting: 907 to 1,086 s with eight runs at once
+       in the CI run of 8fbbeb4, against 1,335 to 1,691 s in the CI run of b42d95e, and
+       53 min 13 s for the whole .ci/run. Both stay listed in signoff/pending.
    * - V5
      - moderate
      - The slice block bench drove HOLD through an ideal switch.

@@ -67,7 +67,7 @@ read every comparator's trimmed offset.
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of main at commit b42d95e
+Every figure below comes from one run of .ci/run on a clean clone of main at commit 8fbbeb4
 (the CI run), unless the row names another run. Slices 11 and 12 are the extracted pair
 wherever a row says extracted, and every other block is the schematic. The specification's
 limits are in signoff/sirocco.limits.toml and signoff/slice_pair.limits.toml. Rows that are
@@ -75,29 +75,31 @@ not met or not built are listed in signoff/pending.
 
 | Figure | Limit | Result | Source |
 |---|---|---|---|
-| Worst code error, six DC inputs, tt without mismatch | 1 LSB | 1 LSB, met (codes 3, 47, 79, 128, 224, 253 for 3, 47, 79, 128, 224, 252) | schematic with the extracted pair |
+| Worst code error, six DC inputs, tt without mismatch | 1 LSB | 0 LSB, met (codes 3, 47, 79, 128, 224, 252) | schematic with the extracted pair |
 | Worst code error, three corners, three samples each | 1 LSB | 1 LSB, met (0 in four of the nine runs) | schematic with the extracted pair |
-| Trimmed offset at tap 128, every comparator | 1.2 mV | within 0.6 mV for all 23 comparators in every run, the drawn pair included (trim codes 48 to 110) | schematic with the extracted pair |
+| Trimmed offset at tap 128, every comparator | 1.2 mV | within 0.6 mV for all 23 comparators in every run but one; in ff_hot sample 1 the drawn comparator 11 reads between 0.6 and 1.2 mV, met at the limit | schematic with the extracted pair |
 | Calibration cycles from reset release | 24 | 18 at every corner and sample | schematic with the extracted pair |
-| TRIM_SAT | | 0 in every run | schematic with the extracted pair |
-| Analog supply plus reference power, tt | 25 uW (stretch 12 uW) | 13.97 uW, stretch not met | schematic with the extracted pair |
+| TRIM_SAT | | 0 in every run (drawn pair at trim codes 31 to 72) | schematic with the extracted pair |
+| Analog supply plus reference power, tt | 25 uW (stretch 12 uW) | 13.4 uW, stretch not met | schematic with the extracted pair |
 | Hold droop, ff_hot, 0.7 V and 1.5 V | 0.8 mV | 0.34 and 0.08 mV | schematic sampler, droop deck, extracted pair |
-| Hold droop, ff, 1.62 V, 125 C (crossed corner), 0.7 V and 1.5 V | 0.8 mV | 0.32 and 0.14 mV | schematic sampler, droop deck, extracted pair |
-| Raw comparator offset, worst of 23 | reported | 6.4 to 7.9 mV (tt), 6.3 to 7.9 (ss_cold), 6.9 to 8.3 (ff_hot) | schematic, model bench, three samples |
-| Trimmed offset at 0.7 / 1.1 / 1.5 V, worst of 23 | reported (plan: 1.0 mV) | 0.58 / 0.58 / 1.78 mV (tt), 3.08 / 0.37 / 1.83 (ss_cold), 2.13 / 0.63 / 1.18 (ff_hot) | schematic, model bench, three samples |
-| Trim step at 0.7 / 1.1 / 1.5 V | 0.7 mV, within 10% over the range | 0.47 / 0.46 / 0.45 (tt), 0.36 / 0.37 / 0.35 (ss_cold), 0.61 / 0.60 / 0.59 (ff_hot) | schematic, model bench |
+| Hold droop, ff, 1.62 V, 125 C (crossed corner), 0.7 V and 1.5 V | 0.8 mV | 0.33 and 0.14 mV | schematic sampler, droop deck, extracted pair |
+| Raw comparator offset, worst of 23 | reported | 6.6 to 7.9 mV (tt), 6.2 to 7.9 (ss_cold), 6.9 to 8.3 (ff_hot) | schematic, model bench, three samples |
+| Trimmed offset at 0.7 / 1.1 / 1.5 V, worst of 23 | reported (plan: 1.0 mV) | 0.58 / 0.43 / 1.68 mV (tt), 0.93 / 0.33 / 1.83 (ss_cold), 2.13 / 0.63 / 1.18 (ff_hot) | schematic, model bench, three samples |
+| Trim step at 0.7 / 1.1 / 1.5 V | 0.7 mV, within 10% over the range | 0.47 / 0.46 / 0.45 (tt), 0.36 / 0.36 / 0.35 (ss_cold), 0.61 / 0.60 / 0.59 (ff_hot) | schematic, model bench |
 | Trim range at 1.1 V, smaller half | 20 mV | 27.2 (tt), 21.2 (ss_cold), 36.4 (ff_hot) | schematic, model bench |
-| Offset trimmed at 27 C, read at -40 C and 125 C (stretch) | 2 mV | 1.08 mV at -40 C, 2.38 mV at 125 C, stretch not met | schematic, drift bench, three samples at tt |
-| Trimmed offset of the drawn pair at tap 128, worst of two, three samples | 1.2 mV | 0.08 to 0.52 mV in seven of nine runs; in sample 3 slice B ends at trim code 127 and reads 1.77 mV (tt) and 3.82 mV (ss_cold), not met | extracted pair, pair bench, SIGNOFF FAIL of signoff/slice_pair.toml |
-| CPU time of one convert run | 10 minutes at ss_cold | 22 to 28 minutes, not met | ngspice accounting in each convert log |
-| Wall time of .ci/run | 40 minutes on 8 cores | 75 min 18 s, not met | the CI run |
+| Trim range of the drawn pair at 1.1 V, without mismatch | 20 mV on either side | -12.0 to +12.6 mV (tt), -9.0 to +10.0 (ss_cold), -15.3 to +17.5 (ff_hot), not met | extracted pair, make pair-codes on the layout of d02afb2 |
+| Offset trimmed at 27 C, read at -40 C and 125 C (stretch) | 2 mV | 1.93 to 2.32 mV over three samples, stretch not met | schematic, drift bench, three samples at tt |
+| Trimmed offset of the drawn pair at tap 128, worst of two, three samples | 1.2 mV | 0.08 to 0.23 mV (tt), 0.13 to 0.18 (ss_cold), 0.37 (ff_hot), met; trim codes 26 to 104 | extracted pair, pair bench, SIGNOFF PASS of signoff/slice_pair.toml |
+| CPU time of one convert run | 10 minutes at ss_cold | 15 to 18 minutes with eight runs at once, not met | ngspice accounting in each convert log |
+| Wall time of .ci/run | 40 minutes on 8 cores | 53 min 13 s, not met | the CI run |
 
 Each comparator isolates its own input from HOLD for the strobe, as it isolates its reference
 from the tap, so no comparator sees the others' decisions, and the drawn pair converts as the
-schematic slices do. The CI run itself failed on the drawn pair's own bench, where one
-mismatch sample leaves slice B beyond its trim range (listed in signoff/pending). The DNL,
-INL, SNDR, missing-code and model-agreement rows wait for the
-real-number model, and the logic and flow rows for the logic bench and the flow script.
+schematic slices do. The drawn comparators' drains carry about 41 fF of wiring that the
+schematic leaves out, so their trim step is about 0.19 mV at tt against 0.46 mV and their
+range is narrower (listed in signoff/pending). The DNL, INL, SNDR, missing-code and
+model-agreement rows wait for the real-number model, and the logic and flow rows for the logic
+bench and the flow script.
 
 ## Tools
 
