@@ -399,18 +399,20 @@ Convert run over its CPU budget
    The trtol trial above changed nothing because ngspice sets trtol to 1 for the whole
    circuit as soon as it holds an XSPICE device, and the controller is one ("Reducing trtol
    to 1 for xspice 'A' devices" in every log). The control variable xtrtol sets it instead.
-   Runs without mismatch on the CI's netlists, against that CI run of b42d95e:
+   Runs without mismatch on the netlists of b42d95e, against its CI run (trtol 1, 1,335 to
+   1,441 s, with eight runs at once):
 
    - xtrtol=7: 737 to 769 s, but at ff_hot the schematic slices trimmed one code lower
      and none of them turned within the 1.2 mV bracket;
    - xtrtol=2: 953 s at ff_hot, with the same trim codes, codes and bounds;
    - xtrtol=3: 817 s (ss_cold), 854 s (tt) and 856 s (ff_hot), with the same trim codes,
      codes and bounds at all three corners (about 18,000 time points and 70,000
-     iterations, against 25,000 and 87,000).
-
+     iterations, against 25,000 and 87,000);
    - xtrtol=3 with reltol=2e-4: 709 s at ss_cold and 749 s at ff_hot, but at ss_cold the
      252.5 LSB input read 253 where reltol=1e-4 reads 252 (layout of d02afb2), so reltol
      stays at 1e-4.
 
-   The bench uses xtrtol=3. One run still takes 14 CPU minutes on a quiet machine and about
-   18 with eight runs at once, against 10, so the row stays listed in signoff/pending.
+   The bench uses xtrtol=3. The same ff_hot sample run with trtol 1 on the layout of d02afb2
+   gave the same codes and bounds and trim codes within one code. One run takes 907 to
+   1,086 s with eight runs at once in the CI run of 8fbbeb4, against 600, so the row stays
+   listed in signoff/pending.
