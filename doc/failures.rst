@@ -400,7 +400,7 @@ Convert run over its CPU budget
    circuit as soon as it holds an XSPICE device, and the controller is one ("Reducing trtol
    to 1 for xspice 'A' devices" in every log). The control variable xtrtol sets it instead.
    Runs without mismatch on the netlists of b42d95e, against its CI run (trtol 1, 1,335 to
-   1,441 s, with eight runs at once):
+   1,439 s, with eight runs at once):
 
    - xtrtol=7: 737 to 769 s, but at ff_hot the schematic slices trimmed one code lower
      and none of them turned within the 1.2 mV bracket;
