@@ -123,3 +123,8 @@ Not run
 
 The whole converter (convert), the ladder's settling runs and the drawn pair's bench were
 not run at these corners. The controller has no process corner.
+
+These runs were made before the drawn pair was redrawn with lighter drains and before the
+schematic's trim devices were given mult (commits up to 8fbbeb4), and were not repeated since.
+At the locked corners the droop rows did not move (0.34 and 0.08 mV at ff_hot, 0.33 and
+0.14 mV at ff_hot_low_supply in the CI run of 8fbbeb4).
