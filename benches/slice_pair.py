@@ -219,14 +219,20 @@ def search(side, half_width, steps):
     return lines
 
 
-def driver(deck_name, vdd):
+def prologue(title, deck_name):
+    """The driver's first lines, up to the deck's source."""
     names = ["cmp_a", "cmp_b", "tap_level", "decision_a", "decision_b", "errors", "bitval", "bitvolt", "code_a", "code_b",
              "trial_a", "trial_b", "halfwidth", "steps", "low", "high", "count", "mid", "vin", "edge",
              "error_level", "offset_a", "offset_b"]
-    lines = ["* slice_pair driver", ".control", "set noaskquit"]
+    lines = [f"* {title}", ".control", "set noaskquit"]
     # every vector is made before the first analysis so that it lives in the const plot
     lines += [f"let {name} = 0" for name in names]
     lines += [f"source {deck_name}", "save v(A_CMP) v(B_CMP) v(tap128)"]
+    return lines
+
+
+def driver(deck_name, vdd):
+    lines = prologue("slice_pair driver", deck_name)
     lines += calibration(vdd)
     lines += set_code("A", "code_a", vdd) + set_code("B", "code_b", vdd)
     lines += switches("TRACK", vdd)

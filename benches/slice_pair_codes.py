@@ -2,15 +2,10 @@
 import slice_pair
 
 CODES = [0, 32, 64, 96, 127]
-NAMES = ["cmp_a", "cmp_b", "tap_level", "decision_a", "decision_b", "errors", "bitval", "bitvolt", "code_a",
-         "code_b", "halfwidth", "steps", "low", "high", "count", "mid", "vin", "edge", "error_level",
-         "offset_a", "offset_b"]
 
 
 def driver(deck_name, vdd):
-    lines = ["* slice_pair offsets at fixed trim codes", ".control", "set noaskquit"]
-    lines += [f"let {name} = 0" for name in NAMES]
-    lines += [f"source {deck_name}", "save v(A_CMP) v(B_CMP) v(tap128)"]
+    lines = slice_pair.prologue("slice_pair offsets at fixed trim codes", deck_name)
     lines += slice_pair.switches("TRACK", vdd)
     for code in CODES:
         lines += [f"let code_a = {code}", f"let code_b = {code}"]
