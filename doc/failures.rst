@@ -292,6 +292,12 @@ Trim gate contact on the far finger of the drawn pair
    30 um farther than slice B's and its drains carried about 12 fF more. The contact now
    sits on the end finger nearest the spine.
 
+set and reset split by the drains' open slot
+   In the first layout where the two drains shared one wide slot of each channel, slice A's
+   set took the drains' level while reset went three levels higher, so the two differed by
+   1.2 fF (A) and 2.1 fF (B). The two sides of each pair are now placed together on
+   consecutive ordinary levels, and no ordinary net may use a level that holds an open slot.
+
 Drains unbalanced by the drawn bands
    With the input pair mirrored to face the drains, hold_drain carried about 2 fF more than
    ref_drain, because the neutralisers left of the pair lay partly outside the HIN and REF
