@@ -8,20 +8,31 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SLICES = ["A", "B"]
+SIDES = ["a", "b"]
 TAP_LEVEL = 1.1                 # tap 128
+LEVELS = [0.7, 0.9, 1.1, 1.3, 1.5]
 TAP_RESISTANCE = "64k"          # Thevenin resistance of the ladder at mid-string
 SOURCE_RESISTANCE = "10k"
 TRIP = 0.8                      # CMP threshold in V, below the lowest supply's half rail
 
 # STROBE SCHEDULE (ns), half a clock period from the switch opening to the strobe
-# The drawn pair's drains carry about 50 fF of wiring each, so near its threshold it decides
-# 100 ns or more after the strobe, and CMP is read at the end of the strobe's half period.
-SWITCH_ON = 20
-SWITCH_OFF = 520
-STROBE = 1020
-READ = 1470
-TRAN = "tran 1n 1480n 0 2n"
+# The switch is closed from the start, so the operating point puts HOLD on its source at any
+# level. The drawn pair's drains carry about 50 fF of wiring each, so near its threshold it
+# decides 100 ns or more after the strobe, and CMP is read at the end of the strobe's half period.
+SWITCH_OFF = 20
+STROBE = 520
+READ = 970
+# Steps of up to 50 ns between the edges stayed within 0.03 mV of 2 ns steps at tt, with a third
+# of the time points.
+TRAN = "tran 2n 980n 0 50n"
 EDGE = 0.3
+
+# SEARCH WINDOWS (V, steps)
+TAP_SEARCH = (0.0064, 8)        # 0.05 mV at tap 128, as the row reads it
+LEVEL_SEARCH = (0.0064, 7)      # 0.1 mV at the other levels
+WIDE_WIDTH = 0.0512             # retry of a result on its window's edge, at the window's resolution
+RAW_SEARCH = (0.0128, 7)        # code 64, 0.2 mV
+END_SEARCH = (0.0256, 6)        # codes 0 and 127, 0.8 mV, for the trim step
 
 
 def fail(message):
@@ -38,8 +49,12 @@ def environment():
 
 
 def pwl(level):
-    """A switch's control, high from SWITCH_ON to SWITCH_OFF; level 0 keeps it open with the same points."""
-    return f"0 0 {SWITCH_ON}n 0 {SWITCH_ON + EDGE}n {level} {SWITCH_OFF}n {level} {SWITCH_OFF + EDGE}n 0"
+    """A switch's control, high from the start to SWITCH_OFF; level 0 keeps it open with the same points."""
+    return f"0 {level} {SWITCH_OFF}n {level} {SWITCH_OFF + EDGE}n 0"
+
+
+def level_name(level):
+    return f"{level:g}".replace(".", "p")
 
 
 # DECK
@@ -65,8 +80,10 @@ def connection(port):
 
 
 def deck(header, netlist, corner, vdd):
-    ports = next(line.split()[2:] for line in pathlib.Path(netlist).read_text().splitlines()
-                 if line.lower().startswith(".subckt slice_pair"))
+    ports = next((line.split()[2:] for line in pathlib.Path(netlist).read_text().splitlines()
+                  if line.lower().startswith(".subckt slice_pair")), None)
+    if ports is None:
+        fail(f"no slice_pair in {netlist}")
     lines = [f"* slice_pair trim and trimmed offset, {corner}",
              f".include {header}",
              f".include {netlist}",
@@ -105,14 +122,13 @@ def deck(header, netlist, corner, vdd):
              ".ends share_switch",
              f"VIN vin_source 0 dc {TAP_LEVEL}",
              f"RIN vin_source vin {SOURCE_RESISTANCE}",
-             f"VCAL cal_drive 0 PWL({pwl(0)})",
+             f"VCAL cal_drive 0 PWL({pwl(vdd)})",
              "RCAL cal_drive cal 2k",
              f"VTRACK track_drive 0 PWL({pwl(0)})",
              "RTRACK track_drive track 2k",
              "XCAL tap128 HOLD cal VDDA 0 share_switch",
              "XSAMPLE vin HOLD track VDDA 0 share_switch",
              "CHOLD_WIRE HOLD 0 10f $ each slice carries its share of the hold capacitor behind its switch",
-             f".ic v(HOLD)={TAP_LEVEL}",
              "",
              "* STROBE",
              f"VCLK clks_drive 0 PWL(0 0 {STROBE}n 0 {STROBE + EDGE}n {vdd})",
@@ -128,7 +144,8 @@ def deck(header, netlist, corner, vdd):
               "CA A_CMP 0 5f",
               "CB B_CMP 0 5f",
               "",
-              ".options reltol=1e-4",
+              "* KLU solves the extracted pair about a fifth faster than the default solver.",
+              ".options reltol=1e-4 klu",
               ".end"]
     return "\n".join(lines) + "\n"
 
@@ -153,13 +170,15 @@ def strobe():
     lines = ["let cmp_a = -10",
              "let cmp_b = -10",
              "let tap_level = -10",
+             "let held = -10",
              TRAN,
              f"meas tran cmp_a find v(A_CMP) at={READ}n",
              f"meas tran cmp_b find v(B_CMP) at={READ}n",
              f"meas tran tap_level find v(tap128) at={STROBE}n",
+             f"meas tran held find v(HOLD) at={STROBE - 1}n",
              "let decision_a = 0",
              "let decision_b = 0"]
-    for side in ("a", "b"):
+    for side in SIDES:
         lines += [f"if cmp_{side} < -1",
                   "  let errors = errors + 1",
                   "end",
@@ -167,6 +186,9 @@ def strobe():
                   f"  let decision_{side} = 1",
                   "end"]
     lines += ["if tap_level < 0",
+              "  let errors = errors + 1",
+              "end",
+              "if held < 0",
               "  let errors = errors + 1",
               "end",
               "destroy all"]
@@ -182,6 +204,8 @@ def calibration(vdd):
         lines += strobe()
         lines += ["if decision_a > 0.5", "  let code_a = trial_a", "end",
                   "if decision_b > 0.5", "  let code_b = trial_b", "end"]
+    # where calibration held HOLD against its tap, the calibration switch's pedestal
+    lines.append("let calibration_held = held - tap_level")
     return lines
 
 
@@ -219,64 +243,201 @@ def search(side, half_width, steps):
     return lines
 
 
-def prologue(title, deck_name):
-    """The driver's first lines, up to the deck's source."""
-    names = ["cmp_a", "cmp_b", "tap_level", "decision_a", "decision_b", "errors", "bitval", "bitvolt", "code_a", "code_b",
-             "trial_a", "trial_b", "halfwidth", "steps", "low", "high", "count", "mid", "vin", "edge",
-             "error_level", "offset_a", "offset_b"]
-    lines = [f"* {title}", ".control", "set noaskquit"]
-    # every vector is made before the first analysis so that it lives in the const plot
-    lines += [f"let {name} = 0" for name in names]
-    lines += [f"source {deck_name}", "save v(A_CMP) v(B_CMP) v(tap128)"]
+def joint_search(level, window, center=0):
+    """Binary search of both comparators' thresholds about the tap at level plus center, one input for both.
+
+    A strobe serves both searches while their brackets agree, and after that only the one whose
+    bracket it halves, so each result is the one that a search of its own would give. Leaves
+    offset_a and offset_b (input less tap) and held_a and held_b (held HOLD less tap).
+    """
+    half_width, steps = window
+    wide_steps = steps + round(math.log2(WIDE_WIDTH / half_width))
+    lines = []
+    for side in SIDES:
+        lines += [f"let width_{side} = {half_width}",
+                  f"let steps_{side} = {steps}",
+                  f"let low_{side} = -width_{side}",
+                  f"let high_{side} = width_{side}",
+                  f"let count_{side} = 0",
+                  f"let wide_{side} = 0",
+                  f"let active_{side} = 1"]
+    lines += ["while active_a + active_b > 0.5",
+              "  if active_a > 0.5",
+              "    let mid = (low_a + high_a)/2",
+              "  else",
+              "    let mid = (low_b + high_b)/2",
+              "  end",
+              f"  let vin = {level + center:.6f} + mid",
+              "  alter VIN dc = vin"]
+    lines += ["  " + line for line in strobe()]
+    for side in SIDES:
+        update = [f"let error_{side} = vin - tap_level - mid",
+                  f"if decision_{side} > 0.5",
+                  f"  let high_{side} = mid",
+                  f"  let high_held_{side} = held - tap_level",
+                  "else",
+                  f"  let low_{side} = mid",
+                  f"  let low_held_{side} = held - tap_level",
+                  "end",
+                  f"let count_{side} = count_{side} + 1",
+                  f"if count_{side} > steps_{side} - 0.5",
+                  "  let edge = 0",
+                  f"  if low_{side} < -width_{side} + 1e-9",
+                  "    let edge = 1",
+                  "  end",
+                  f"  if high_{side} > width_{side} - 1e-9",
+                  "    let edge = 1",
+                  "  end",
+                  f"  let active_{side} = 0",
+                  "  if edge > 0.5",
+                  f"    if wide_{side} > 0.5",
+                  "      let errors = errors + 1",
+                  "    else",
+                  f"      let wide_{side} = 1",
+                  f"      let width_{side} = {WIDE_WIDTH}",
+                  f"      let steps_{side} = {wide_steps}",
+                  f"      let low_{side} = -width_{side}",
+                  f"      let high_{side} = width_{side}",
+                  f"      let count_{side} = 0",
+                  f"      let active_{side} = 1",
+                  "    end",
+                  "  end",
+                  "end"]
+        lines += [f"  if active_{side} > 0.5",
+                  f"    if abs(low_{side} + high_{side} - 2*mid) < 1e-12"]
+        lines += ["      " + line for line in update]
+        lines += ["    end", "  end"]
+    lines.append("end")
+    for side in SIDES:
+        lines += [f"let offset_{side} = (low_{side} + high_{side})/2 + error_{side}",
+                  f"let held_{side} = (low_held_{side} + high_held_{side})/2"]
     return lines
 
 
-def driver(deck_name, vdd):
-    lines = prologue("slice_pair driver", deck_name)
-    lines += calibration(vdd)
-    lines += set_code("A", "code_a", vdd) + set_code("B", "code_b", vdd)
-    lines += switches("TRACK", vdd)
-    for side in ("a", "b"):
-        lines += search(side, 0.0064, 8)
-    lines += ["echo RESULT $&code_a $&code_b $&offset_a $&offset_b $&errors", "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def prologue(title, deck_name):
+    """The driver's first lines, up to the deck's source."""
+    names = ["cmp_a", "cmp_b", "tap_level", "held", "decision_a", "decision_b", "errors", "bitval", "bitvolt",
+             "code_a", "code_b", "trial_a", "trial_b", "halfwidth", "steps", "low", "high", "count", "mid", "vin",
+             "edge", "error_level", "offset_a", "offset_b", "calibration_held"]
+    for side in SIDES:
+        names += [f"{name}_{side}" for name in ("width", "steps", "low", "high", "count", "wide", "active", "error",
+                                                "low_held", "high_held", "held")]
+    lines = [f"* {title}", ".control", "set noaskquit"]
+    # every vector is made before the first analysis so that it lives in the const plot
+    lines += [f"let {name} = 0" for name in names]
+    lines += [f"source {deck_name}", "save v(A_CMP) v(B_CMP) v(tap128) v(HOLD)"]
+    return lines
+
+
+def report(tag):
+    """Echo one result line of both comparators."""
+    return [f"echo RESULT {tag} $&offset_a $&offset_b $&held_a $&held_b $&errors"]
+
+
+def levels_driver(model):
+    """Calibration at tap 128, then the trimmed offsets at every level; with model, also code 64 and the trim's ends."""
+    def make(deck_name, vdd):
+        lines = prologue("slice_pair driver", deck_name)
+        lines += calibration(vdd)
+        lines += ["echo CALIBRATION $&code_a $&code_b $&calibration_held $&errors"]
+        lines += set_code("A", "code_a", vdd) + set_code("B", "code_b", vdd)
+        lines += switches("TRACK", vdd)
+        for level in LEVELS:
+            lines += [f"alter VTAP dc = {level}", f"alter VPARK dc = {level}"]
+            lines += joint_search(level, TAP_SEARCH if level == TAP_LEVEL else LEVEL_SEARCH)
+            lines += report(level_name(level))
+        if model:
+            lines += [f"alter VTAP dc = {TAP_LEVEL}", f"alter VPARK dc = {TAP_LEVEL}"]
+            # the ends are searched about the drawn trim's usual reach from code 64
+            for code, window, center in ((64, RAW_SEARCH, 0), (0, END_SEARCH, -0.012), (127, END_SEARCH, 0.012)):
+                lines += set_code("A", str(code), vdd) + set_code("B", str(code), vdd)
+                lines += joint_search(TAP_LEVEL, window, center)
+                lines += report(f"code{code}")
+        lines += ["quit", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+    return make
+
+
+def run(header, netlist, folder, corner, vdd, make_driver, name):
+    """Writes the pair's deck and a driver into folder, runs ngspice on them; returns its output and log."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    (folder / "slice_pair.cir").write_text(deck(os.path.abspath(header), os.path.abspath(netlist), corner, vdd))
+    (folder / f"{name}.sp").write_text(make_driver("slice_pair.cir", vdd))
+
+    log_path = folder / f"{name}.log"
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+    log_path.write_text(result.stdout)
+    if result.returncode != 0:
+        fail(f"ngspice exited with {result.returncode}, see {log_path}")
+    return result.stdout, log_path
 
 
 def simulate(make_driver, name):
-    """Writes the pair's deck and a driver, runs ngspice on them; returns its output and log."""
     header, netlist, workdir, corner, vdd = environment()
-    workdir = pathlib.Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text("set num_threads=1\n")
-    (workdir / "slice_pair.cir").write_text(deck(os.path.abspath(header), os.path.abspath(netlist), corner, vdd))
-    (workdir / f"{name}.sp").write_text(make_driver("slice_pair.cir", vdd))
+    return run(header, netlist, workdir, corner, vdd, make_driver, name)
 
-    log_path = workdir / f"{name}.log"
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=subprocess.PIPE,
-                         stderr=subprocess.STDOUT, text=True)
-    log_path.write_text(run.stdout)
-    if run.returncode != 0:
-        fail(f"ngspice exited with {run.returncode}, see {log_path}")
-    return run.stdout, log_path
+
+def numbers(words, count, log_path):
+    try:
+        values = [float(word) for word in words]
+    except ValueError:
+        fail(f"unreadable result {' '.join(words)}, see {log_path}")
+    if len(values) != count or not all(map(math.isfinite, values)):
+        fail(f"short or unfinished result {' '.join(words)}, see {log_path}")
+    return values
+
+
+def measure(header, netlist, folder, corner, vdd, model=False):
+    """The drawn comparators after calibration at tap 128, side by side.
+
+    Each side's entry holds its code, offsets (input less tap, V) and held (held HOLD less tap, V)
+    keyed by level, and with model its held thresholds at codes 64, 0 and 127 at tap 128 and the
+    calibration's own held level (the pedestal of the calibration switch).
+    """
+    output, log_path = run(header, netlist, folder, corner, vdd, levels_driver(model), "slice_pair")
+    calibrations = [line.split()[1:] for line in output.splitlines() if line.startswith("CALIBRATION")]
+    if len(calibrations) != 1:
+        fail(f"no calibration result, see {log_path}")
+    code_a, code_b, calibration_held, errors = numbers(calibrations[0], 4, log_path)
+    results = {}
+    for line in output.splitlines():
+        if line.startswith("RESULT"):
+            words = line.split()
+            results[words[1]] = numbers(words[2:], 5, log_path)
+    tags = [level_name(level) for level in LEVELS] + (["code64", "code0", "code127"] if model else [])
+    missing = [tag for tag in tags if tag not in results]
+    if missing:
+        fail(f"no result for {', '.join(missing)}, see {log_path}")
+    if errors > 0 or any(results[tag][4] > 0 for tag in tags):
+        fail(f"unmeasured strobe or offset outside +-51 mV, see {log_path}")
+
+    sides = {}
+    for index, side in enumerate(SIDES):
+        entry = {"code": int(round((code_a, code_b)[index])),
+                 "offsets": {level: results[level_name(level)][index] for level in LEVELS},
+                 "held": {level: results[level_name(level)][2 + index] for level in LEVELS},
+                 "calibration_held": calibration_held}
+        if model:
+            entry.update({name: results[tag][2 + index]
+                          for name, tag in (("raw", "code64"), ("code0", "code0"), ("code127", "code127"))})
+        sides[side] = entry
+    return sides
 
 
 def main():
-    output, log_path = simulate(driver, "slice_pair")
-    results = [line.split()[1:] for line in output.splitlines() if line.startswith("RESULT")]
-    if len(results) != 1 or len(results[0]) != 5:
-        fail(f"no result, see {log_path}")
-    try:
-        code_a, code_b, offset_a, offset_b, errors = map(float, results[0])
-    except ValueError:
-        fail(f"unreadable result {results[0]}, see {log_path}")
-    if errors > 0 or not all(map(math.isfinite, (offset_a, offset_b))):
-        fail(f"unmeasured strobe or offset outside +-51 mV, see {log_path}")
-
-    print(f"trim_code_a = {int(round(code_a))}")
-    print(f"trim_code_b = {int(round(code_b))}")
-    print(f"offset_a_mv = {offset_a * 1e3:.3f}")
-    print(f"offset_b_mv = {offset_b * 1e3:.3f}")
-    print(f"trimmed_offset_mv = {max(abs(offset_a), abs(offset_b)) * 1e3:.3f}")
+    header, netlist, workdir, corner, vdd = environment()
+    sides = measure(header, netlist, workdir, corner, vdd)
+    for side in SIDES:
+        print(f"trim_code_{side} = {sides[side]['code']}")
+    for side in SIDES:
+        print(f"offset_{side}_mv = {sides[side]['offsets'][TAP_LEVEL] * 1e3:.3f}")
+    print(f"trimmed_offset_mv = {max(abs(sides[side]['offsets'][TAP_LEVEL]) for side in SIDES) * 1e3:.3f}")
+    for level in LEVELS:
+        for side in SIDES:
+            print(f"offset_{side}_{level_name(level)}_mv = {sides[side]['offsets'][level] * 1e3:.3f}")
 
 
 if __name__ == "__main__":
