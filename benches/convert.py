@@ -4,7 +4,6 @@
 import math
 import os
 import pathlib
-import resource
 import subprocess
 import sys
 
@@ -23,7 +22,9 @@ PERIOD = 1.0
 FIRST_EDGE = 0.5                # rising edges at 0.5, 1.5, ..
 RELEASE = 2.8                   # RST_N low across three rising edges
 CAL_EDGES = 18                  # the schedule below assumes this calibration length
-INPUTS_LSB = [3.5, 47.5, 79.5, 128.5, 224.5, 252.5]   # 79.5 sits where the gates are weakest at ss_cold
+# 79.5 LSB (0.948 V) lies where the input and isolation switches are weakest at ss_cold, and it
+# follows 252.5 LSB so that HOLD must track a full-scale step into that band.
+INPUTS_LSB = [3.5, 47.5, 128.5, 224.5, 252.5, 79.5]
 BRACKET_MV = [-1.2, -0.6, 0.6, 1.2]
 SETTLE_STEPS = 1                # readout step read by nobody, while tap 128 settles
 READ_BEFORE_EDGE = 0.05
@@ -236,6 +237,51 @@ def read_points(waves, vdd):
     return figures, missing
 
 
+def start(command, folder, log):
+    with open(folder / log, "w") as output:
+        return subprocess.Popen(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+
+
+def finish(child):
+    """Wait for a child; returns its exit code and the CPU seconds that it and its own children took."""
+    _, status, usage = os.wait4(child.pid, 0)
+    child.returncode = os.waitstatus_to_exitcode(status)
+    return child.returncode, usage.ru_utime + usage.ru_stime
+
+
+# MODEL ON THE SAME INPUTS
+
+def model_codes(folder):
+    """Block runs at this corner, then the model on the six inputs; writes the codes to codes.txt."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import slice_blocks
+    from sirocco import model
+
+    vrefn = float(os.environ.get("SIGNOFF_VREFN", "0.7"))
+    vrefp = float(os.environ.get("SIGNOFF_VREFP", "1.5"))
+    lsb = (vrefp - vrefn) / 256
+    parameters = slice_blocks.parameters_file(env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"),
+                                              env("SIGNOFF_CORNER"), folder)
+    result = model.run(parameters, [vrefn + code * lsb for code in INPUTS_LSB], folder, seed=1)
+    (folder / "codes.txt").write_text(" ".join(str(code) for code in result["codes"]) + "\n")
+
+
+def agreement(folder, codes):
+    path = folder / "codes.txt"
+    if not path.is_file():
+        raise MeasureError(f"the model gave no codes; see {folder / 'model.log'}")
+    words = path.read_text().split()
+    try:
+        model = [int(word) for word in words]
+    except ValueError:
+        raise MeasureError(f"unreadable model codes in {path}") from None
+    if len(model) != len(INPUTS_LSB) or len(codes) != len(INPUTS_LSB):
+        raise MeasureError(f"{len(model)} model codes and {len(codes)} transistor codes for "
+                           f"{len(INPUTS_LSB)} inputs")
+    print("# model codes: " + " ".join(str(code) for code in model), flush=True)
+    return {"model_agreement_lsb": measure.worst_code_error(model, codes)}
+
+
 def main():
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     folder = pathlib.Path(env("SIGNOFF_DIR"))
@@ -250,11 +296,21 @@ def main():
     # kit's device subcircuits from about 270 s to 16 s.
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     (folder / "convert.sp").write_text(deck(header, netlist, vdd, vrefp, vrefn))
-    result = subprocess.run(["ngspice", "-b", "convert.sp", "-o", "ngspice.log"], cwd=folder)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# ngspice CPU time {cpu.ru_utime + cpu.ru_stime:.0f} s", flush=True)
-    if result.returncode != 0 or not (folder / "waves.txt").is_file():
-        sys.exit(f"convert: ngspice failed (exit {result.returncode}); see {folder / 'ngspice.log'}")
+
+    # Without mismatch the model runs beside the transistors, on its own core.
+    model_folder = None
+    if not os.environ.get("SIGNOFF_SEED"):
+        model_folder = folder / "model"
+        model_folder.mkdir(exist_ok=True)
+        model_child = start([sys.executable, str(pathlib.Path(__file__).resolve()), "--model",
+                             str(model_folder)], model_folder, "model.log")
+    status, cpu = finish(start(["ngspice", "-b", "convert.sp"], folder, "ngspice.log"))
+    print(f"# ngspice CPU time {cpu:.0f} s", flush=True)
+    if model_folder:
+        model_status, model_cpu = finish(model_child)
+        print(f"# model CPU time {model_cpu:.0f} s (block runs and model, exit {model_status})", flush=True)
+    if status != 0 or not (folder / "waves.txt").is_file():
+        sys.exit(f"convert: ngspice failed (exit {status}); see {folder / 'ngspice.log'}")
 
     try:
         waves = measure.read_wrdata(folder / "waves.txt")
@@ -265,6 +321,14 @@ def main():
 
     # A figure that can't be measured is left unprinted, so its row fails as not measured.
     figures, missing = read_points(waves, vdd)
+    if model_folder:
+        try:
+            if model_status != 0:
+                raise MeasureError(f"the model run exited with {model_status}; see {model_folder / 'model.log'}")
+            codes = [figures["code_" + f"{code:g}".replace(".", "p")] for code in INPUTS_LSB]
+            figures.update(agreement(model_folder, codes))
+        except (MeasureError, KeyError) as error:
+            missing.append(f"model_agreement: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     for reason in missing:
@@ -272,4 +336,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:2] == ["--model"]:
+        model_codes(pathlib.Path(sys.argv[2]))
+    else:
+        main()
