@@ -33,10 +33,20 @@ XMS common strobe_late tail VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0
 XMSR common strobe_late VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ common reset, off before the tail switch closes
 
 * STROBE PHASES
+* Each isolation switch has an inverter and a MOS load of its own, and the tail's first phase the
+* same load, so that every slice opens its switches together whatever its wiring. The other slices'
+* switches kick HOLD as they open, and a slice that opens late follows the kick on HIN alone.
 XMCN1 strobe_b CLKS VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMCP1 strobe_b CLKS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMCN2 strobe_late strobe_b VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMCP2 strobe_late strobe_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCN3 isolate_ref_b CLKS VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMCP3 isolate_ref_b CLKS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCN4 isolate_hold_b CLKS VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMCP4 isolate_hold_b CLKS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCLS VSSA strobe_b VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=4.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ keeps the tail after the isolation switches
+XCLR VSSA isolate_ref_b VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=4.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about twice the drawn gate's wiring
+XCLH VSSA isolate_hold_b VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=4.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * REGENERATION
 XMNH hold_out ref_out hold_drain VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt turns on above the common node at 1.5 V input on ss_cold
@@ -141,9 +151,9 @@ XSPK FK SELKB tap VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * strobe. The two switches and the two capacitors are alike, so the pair sees equal injection
 * and equal kick on both gates, and a slice that decides late no longer sees the kick of the
 * others on HOLD (design review V3).
-XSNI tap strobe_b REF VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small channel charge: a 1.5 um lvt nfet left 2.2 mV of trimmed offset at 0.7 V at ff_hot
+XSNI tap isolate_ref_b REF VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small channel charge: a 1.5 um lvt nfet left 2.2 mV of trimmed offset at 0.7 V at ff_hot
 XSPI tap CLKS REF VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSNH HOLD strobe_b HIN VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the reference switch
+XSNH HOLD isolate_hold_b HIN VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the reference switch
 XSPH HOLD CLKS HIN VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * INPUT CAPACITORS

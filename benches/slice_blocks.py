@@ -601,9 +601,10 @@ SAMPLER_TRAN = "tran 1n {stop}n 0 10n"
 COARSE = 500                  # ns from sampling to the coarse strobe
 FINE = 2500                   # and to the fine strobe
 # While tracking, every slice's reset holds its pair's drains and common node at VDDA, CLKS low
-# and strobe_b high, so each HIN switch is closed onto its 92 fF.
+# and strobe_b and the isolation gates high, so each HIN switch is closed onto its 92 fF.
 TRACKING_NETS = {"hin": "hin", "hold": "HOLD", "vdda": "VDDA", "vssa": "VSSA", "clks": "VSSA",
-                 "strobe_b": "VDDA", "hold_drain": "VDDA", "ref_drain": "VDDA", "common": "VDDA"}
+                 "strobe_b": "VDDA", "isolate_hold_b": "VDDA", "isolate_ref_b": "VDDA", "strobe_late": "VSSA",
+                 "hold_drain": "VDDA", "ref_drain": "VDDA", "common": "VDDA"}
 
 
 def hold_load(netlist):

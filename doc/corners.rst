@@ -2,8 +2,8 @@ Crossed corners
 ===============
 
 The locked corners pair slow devices and high passives with the low supply and cold, and
-fast devices and low passives with the high supply and hot. We ran each block's shortest
-bench once, outside CI, at four crossings that the specification's ranges allow. The
+fast devices and low passives with the high supply and hot. Each block's shortest
+bench ran once, outside CI, at four crossings that the specification's ranges allow. The
 corners are defined in benches/crossed.toml and the runs are `make crossed`. The locked
 corners stay as they are.
 

@@ -129,7 +129,7 @@ Neutralisers leave most of the kick against the number of ones
    comparator at trim code 69.
 
 Half the input capacitance with a central hold capacitor
-   To keep HOLD stiff while the 23 input switches open, we tried 1 pF on HOLD with 46 fF on
+   To keep HOLD stiff while the 23 input switches open, one trial put 1 pF on HOLD with 46 fF on
    each HIN and REF. The pair's common node falls from VDDA to ground in every strobe, and
    on 46 fF that kicked HIN and REF down by about 0.6 V in common mode, so any difference
    between the two nodes became tens of mV: the drawn pair trimmed to code 127 in the pair
@@ -138,11 +138,11 @@ Half the input capacitance with a central hold capacitor
 
 Delayed closing of the input switches
    A switch that closes on a node still carrying the decision's kick draws a different
-   channel charge from the one it gave at opening. We gated the input switches with
+   channel charge from the one it gave at opening. One trial gated the input switches with
    NOR(CLKS, late strobe) so that they would close after the common node had recovered, with
    the tail moved two stages later. At ff_hot the switches were still conducting when the
    tail turned on, within the slow CLKS edge, and the droop at 0.7 V was 8.4 to 8.9 mV, so
-   the gating was dropped. The droop that led us to try it came from the layout (below).
+   the gating was dropped. The droop that led to the trial came from the layout (below).
 
 Junction leakage of the input switches
    The 23 lvt input switches put about 20 um2 more nfet junction on HOLD, and the droop at
@@ -305,6 +305,41 @@ Drains unbalanced by the drawn bands
    beyond the pair, which leaves 0.3 fF. Moving their contacts next to the gate then coupled
    HIN 0.149 fF to ref_drain against 0.103 fF to hold_drain, so their contacts sit 1.4 um out.
 
+Drawn isolation switches opening late (W7)
+   At tt and ff_hot without mismatch, inputs near 0.878 V (56.6 and 57.4 LSB) read one or two
+   codes low, because the drawn comparators 11 and 12 decided about 7 mV off there while they
+   trimmed within 0.6 mV at tap 128. One inverter of 0.42/0.15 um devices drove strobe_b, the
+   gate of both nfet isolation switches and of the tail's late phase, and in the drawn slices
+   that net carried 62 to 67 fF of wiring against a few fF in the schematic. The drawn switches
+   therefore opened after the schematic slices', while the 21 other slices' switches opening
+   moved HOLD down by about 30 mV in 2 ns, and a drawn HIN still on HOLD followed part of that
+   step while its REF did not. In a single-conversion deck with fixed trims at tt, the drawn
+   HIN - REF stepped by -3.7 mV in the first 2 ns of the fine strobe even with a strobe_b nfet
+   three times wider, against +0.5 mV on schematic slice 10. Deleting the extracted
+   capacitors on the common node, strobe_b, strobe_late and CLKS cured it; deleting those on
+   the drains, the tap nodes or the regeneration nodes did not.
+
+   Each isolation gate (isolate_ref_b, isolate_hold_b) now has an inverter of its own from
+   CLKS beside its switch, a 1.26/0.15 um nfet that pulls it down and a 0.42/0.15 um pfet,
+   loaded by a 0.84/4.5 um MOS capacitor of about 30 fF, about twice the drawn gate's
+   wiring, so that the drawn gates and the schematic gates open their switches alike.
+   strobe_b now drives only the tail's late phase and carries the same load, so the tail still
+   closes after both switches open. The isolation gates are shielded nets in the layout, clear
+   of CLKS. Trials with the decisions of the converter at 56.6 and 57.4 LSB, at tt and
+   ff_hot without mismatch, each on the redrawn and re-extracted pair:
+
+   - one minimum inverter a switch, no load: tt correct, 57.4 LSB read 56 at ff_hot;
+   - the same with 0.84/0.15 um nfets and 0.84/2.4 um loads (about 17 fF): the same;
+   - the late phase from two inverters on the two isolation gates, with the same loads: the
+     same, and the two inverters fight while the gates differ;
+   - 0.84/0.15 um nfets with 1/1 um loads, strobe_b's nfet 0.84 um: both correct;
+   - the fix above: both correct, 56.6 LSB read 56 and 57.4 LSB read 57 at tt and at ff_hot
+     (convert bench with those two inputs, on the layout committed with the fix).
+
+   With the fix the drawn HIN - REF steps by +0.23 to +0.35 mV in the first 3 ns at tt and
+   ff_hot against +0.42 to +0.58 mV on slice 10, in the same deck. Power rose by about
+   1.5 uW at tt.
+
 Whole converter
 ---------------
 
@@ -385,7 +420,7 @@ Convert run over its CPU budget
    One convert run took 1,479 s of ngspice CPU at ss_cold against 600 s. Besides the set-up
    above, most of the time goes to the strobes: about 60 time points at each rising edge and
    40 at each falling edge, many at 10 ps while 23 comparators regenerate, with a quarter of
-   all points rejected. We measured each change on the first 8 us at tt and then on a whole
+   all points rejected. Each change was measured on the first 8 us at tt and then on a whole
    run at ss_cold (six other runs on the machine):
 
    - a one-step settle and a four-step bracket at -1.2, -0.6, +0.6 and +1.2 mV in place of

@@ -59,23 +59,29 @@ NEUTRAL_OVERHANG = 1400         # the same for a neutraliser, farther out to lev
 # left edge of slice A. Slice B is mirrored, so that both slices' tap switches face each other
 # across the spines and the shared select lines stay short. Devices that no entry takes, such as
 # those of a section added later, join the row of the comparator core. The isolation switches of
-# REF and HIN end the two top rows alike, so that the two bands there start at the same place.
+# REF and HIN end the two top rows alike, so that the two bands there start at the same place, and
+# each follows its own inverter and load, so that its gate stays within its row. The inverter's
+# pfet sits between its nfet and the switch, which keeps each switch in a section of its own, clear
+# of the guard strips of the HOLD risers.
 ALL = r".*"
 ROWS = [[("OFFSET TRIM", r"XCH\d+")],
         [("TRIM INVERTERS", ALL), ("OFFSET TRIM", r"XCR\d+")],
-        [("OUTPUT LATCH", ALL), ("STROBE PHASES", ALL), ("TAIL", ALL), ("REGENERATION", r"XMP\w+"),
+        [("OUTPUT LATCH", ALL), ("STROBE PHASES", r"XMC[NP][12]|XCLS"), ("TAIL", ALL), ("REGENERATION", r"XMP\w+"),
          ("PRECHARGE", r"XPO\w+"), ("PRECHARGE", ALL), ("REGENERATION", ALL), ("INPUT PAIR", r"XM[HR]\d+"),
          ("INPUT PAIR", ALL), ("NEUTRALISERS", r"XNH\d+"), ("NEUTRALISERS", ALL)],
-        [("TAP SWITCHES", ALL), ("INPUT ISOLATION", r"X\w+I")],
-        [("INPUT ISOLATION", ALL)]]
+        [("TAP SWITCHES", ALL), ("STROBE PHASES", r"XMCN3|XCLR"), ("STROBE PHASES", r"XMCP3"),
+         ("INPUT ISOLATION", r"X\w+I")],
+        [("STROBE PHASES", r"XMCN4|XCLH"), ("STROBE PHASES", r"XMCP4"), ("INPUT ISOLATION", ALL)]]
 EXTRA_ROW = 2
 # Devices drawn with the drain on the left: the second of each pair in slice A, the first in its
 # mirror image, slice B. Each drain of the input pair then faces the other side's drain, as do the
 # precharge drains and the regeneration pair's outputs, so that both drains see alike neighbours.
 FLIPPED = [("XMH1", "XMR1"), ("XMR2", "XMH2"), ("XMNH", "XMNR"), ("XPDH", "XPDR")]
 # Nets of slice_core that are shielded in the channels and spines, because a kick or an
-# unequal coupling on them is an offset.
-GUARDED = ["REF", "HIN", "hold_drain", "ref_drain", "hold_out", "ref_out", "set", "reset"]
+# unequal coupling on them is an offset. The isolation gates are shielded from CLKS, which lifts a
+# gate above VDDA as it rises and keeps that slice's switches on after the others'.
+GUARDED = ["REF", "HIN", "isolate_ref_b", "isolate_hold_b", "hold_drain", "ref_drain", "hold_out", "ref_out", "set",
+           "reset"]
 # The two sides of each comparator. Their wires run in the same rows and their tracks in each
 # channel span the same length between the same shields, so that the wiring loads both alike.
 SIDES = [("hold_drain", "ref_drain"), ("hold_out", "ref_out"), ("set", "reset")]
@@ -97,6 +103,9 @@ SHIELD = "VSSA"
 # over the bands' grounded roofs, then on met1 under a grounded met2 roof through the channels, to
 # a met3 join above them. No moving net runs beside it or crosses it.
 RISEN = ["HOLD"]
+# CLKS takes the top track of each channel, over a VSSA track, so that its edge reaches no select
+# line, bias or phase net of the slices.
+TOP_TRACK = ["CLKS"]
 MATCHED = [("INPUT PAIR", r"XM[HR]\d+"), ("OFFSET TRIM", r"XCH\d+"), ("OFFSET TRIM", r"XCR\d+")]
 
 
@@ -777,7 +786,11 @@ def main():
             top += step * (2 + (step == OPEN_PITCH))
             shields.append(top)
         plain = {net: span for net, span in spans[row].items() if net not in guarded and net != SHIELD}
-        plain_tracks = assign_tracks(plain)
+        plain_tracks = assign_tracks({net: span for net, span in plain.items() if net not in TOP_TRACK})
+        clock_track = max(plain_tracks.values(), default=-1) + 2
+        if any(net in TOP_TRACK for net in plain):
+            shields.append(top + clock_track * TRACK_PITCH)
+            plain_tracks |= {net: clock_track for net in plain if net in TOP_TRACK}
         count = max(plain_tracks.values(), default=-1) + 1
         # A VSSA track tops a channel under a row with banded terminals, so that the plain tracks
         # stay off the row's HIN and REF contacts.

@@ -10,8 +10,8 @@ from draw_slice_pair import ROOT, joined_lines, read_core, read_pair  # noqa: E4
 EXTRACTED = ROOT / "build/extracted/slice_pair.spice"
 
 # Nets of slice_core that swing during the strobe
-MOVING = ["CLKS", "strobe_b", "strobe_late", "common", "hold_drain", "ref_drain", "hold_out", "ref_out",
-          "set", "reset", "CMP"]
+MOVING = ["CLKS", "strobe_b", "isolate_ref_b", "isolate_hold_b", "strobe_late", "common", "hold_drain",
+          "ref_drain", "hold_out", "ref_out", "set", "reset", "CMP"]
 # HIN and REF float on about 95 fF each during the strobe, so coupling to a moving net is an offset
 # unless both take the same.
 FLOATING = ["HIN", "REF"]
@@ -31,6 +31,12 @@ BALANCE_LIMIT = 0.5         # fF, between the total capacitance of HIN and REF o
 SIDES = [("hold_drain", "ref_drain"), ("hold_out", "ref_out"), ("set", "reset")]
 SINGLE = ["common"]
 SIDE_LIMIT = 0.2            # fF, between the total wiring capacitance of the two sides
+# Each isolation gate carries a MOS load of about 18 fF, so that its wiring delays no drawn slice's
+# switches behind the schematic slices' while they kick HOLD. CLKS moves against the gate and
+# counts twice.
+GATES = ["isolate_ref_b", "isolate_hold_b"]
+GATE_LIMIT = 13.0           # fF of wiring on each isolation gate
+GATE_CLOCK_LIMIT = 2.0      # fF of it from CLKS
 JUNCTION = ["ad", "as", "pd", "ps"]
 
 
@@ -131,6 +137,27 @@ def report_sides(path, slices):
     return failed
 
 
+def report_gates(path, slices):
+    """Wiring of each isolation gate, and the part of it from CLKS."""
+    totals, _ = read_totals(path)
+    couplings = read_couplings(path)
+    failed = False
+    print(f"\n{'isolation gate':<20}{'C':>8}{'CLKS':>8}")
+    for name, ports in slices.items():
+        for net in GATES:
+            gate = pair_net(ports, name, net)
+            if gate not in totals:
+                failed = True
+                print(f"{gate} is not in the extracted netlist")
+                continue
+            clock = couplings.get(frozenset((gate, pair_net(ports, name, "CLKS"))), 0.0)
+            print(f"{gate:<20}{totals[gate]:8.2f}{clock:8.2f}")
+            if totals[gate] > GATE_LIMIT or clock > GATE_CLOCK_LIMIT:
+                failed = True
+                print(f"{gate} over the limits ({GATE_LIMIT} fF in all, {GATE_CLOCK_LIMIT} fF from CLKS)")
+    return failed
+
+
 def main():
     parser = argparse.ArgumentParser(description="Coupling of HIN and REF to the nets that move during the strobe")
     parser.add_argument("netlist", nargs="?", default=str(EXTRACTED))
@@ -148,18 +175,18 @@ def main():
     failed = False
     print(f"coupling in fF from {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
     heading = "".join(f"{f'{name}.{kind}':>10}" for kind, _, name in victims)
-    print(f"{'net':<12}{heading}" + "".join(f"{f'{name}.diff':>10}" for name in slices))
+    print(f"{'net':<16}{heading}" + "".join(f"{f'{name}.diff':>10}" for name in slices))
     table = {}
     for net in MOVING:
         row = [couplings.get(frozenset((victim, pair_net(slices[name], name, net))), 0.0)
                for _, victim, name in victims]
         table[net] = row
         differences = [row[2 * index] - row[2 * index + 1] for index in range(len(slices))]
-        print(f"{net:<12}" + "".join(f"{value:10.3f}" for value in row)
+        print(f"{net:<16}" + "".join(f"{value:10.3f}" for value in row)
               + "".join(f"{value:+10.3f}" for value in differences))
     totals = [sum(row[index] for row in table.values()) for index in range(len(victims))]
     differences = [totals[2 * index] - totals[2 * index + 1] for index in range(len(slices))]
-    print(f"{'total':<12}" + "".join(f"{value:10.3f}" for value in totals)
+    print(f"{'total':<16}" + "".join(f"{value:10.3f}" for value in totals)
           + "".join(f"{value:+10.3f}" for value in differences))
 
     # LIMITS ON HIN AND REF
@@ -171,9 +198,9 @@ def main():
                   + ", ".join(over or ["total"]))
 
     # HOLD AGAINST HIN AND REF
-    print(f"\n{'HOLD to':<12}{heading}")
+    print(f"\n{'HOLD to':<16}{heading}")
     row = [couplings.get(frozenset(("HOLD", victim)), 0.0) for _, victim, _ in victims]
-    print(f"{'':<12}" + "".join(f"{value:10.3f}" for value in row))
+    print(f"{'':<16}" + "".join(f"{value:10.3f}" for value in row))
     for (kind, _, name), value in zip(victims, row):
         if value > HOLD_LIMIT:
             failed = True
@@ -195,6 +222,9 @@ def main():
 
     # BALANCE OF THE TWO SIDES
     failed |= report_sides(path, slices)
+
+    # ISOLATION GATES
+    failed |= report_gates(path, slices)
     sys.exit(1 if failed else 0)
 
 
