@@ -7,8 +7,6 @@ COSIM_SOURCES := rtl/sirocco_cosim.sv rtl/sirocco_ctrl.sv
 
 .PHONY: all netlists layout picture crossed pair-codes cosim test convert check signoff clean
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-
 # One run a core, but no more runs than fit in memory: each whole-converter run
 # holds about 2.5 GB while ngspice expands its netlist.
 CORES := $(shell nproc)
@@ -62,8 +60,16 @@ test:
 convert: cosim
 	signoff sim signoff/sirocco.toml convert --corner tt --samples 0
 
+# The drawn pair's configuration runs beside the converter's on two more cores, because its runs
+# are short and would otherwise wait for the converter's last run.
+PAIR_JOBS ?= 2
 signoff: cosim layout
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config -j $(SIGNOFF_JOBS) || exit 1; done
+	@mkdir -p build
+	@signoff run signoff/slice_pair.toml -j $(PAIR_JOBS) > build/slice_pair.signoff.log 2>&1 & pair=$$!; \
+	echo "signoff run signoff/sirocco.toml"; signoff run signoff/sirocco.toml -j $(SIGNOFF_JOBS); converter=$$?; \
+	wait $$pair; drawn=$$?; \
+	echo "signoff run signoff/slice_pair.toml"; cat build/slice_pair.signoff.log; \
+	test $$converter -eq 0 && test $$drawn -eq 0
 
 check: cosim layout test signoff
 

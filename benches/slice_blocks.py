@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -18,6 +19,7 @@ sys.path.insert(0, ROOT)
 import slice_pair  # noqa: E402
 
 SLICES = 23
+SLICE_RUNS = 3       # ngspice runs side by side, each sourcing a share of the slice decks
 DRAWN = {11: "a", 12: "b"}      # the drawn pair's comparators A and B
 SLICE_WRAPPER = os.path.join(ROOT, "analog", "slice.spice")
 LEVEL_MID = 1.1
@@ -26,12 +28,15 @@ LEVEL_HIGH = 1.5
 PARK = 1.1           # unused tap inputs
 TAP_RESISTANCE = "64k"  # Thevenin resistance of the ladder at mid-string
 TRIP = 0.8           # CMP threshold in V, below the lowest supply's half rail
-STROBE_READ = "120n"
+# The controller reads CMP 500 ns after the strobe. At ss_cold a slice took up to 122 ns
+# to set CMP, and a read at 115 ns after the strobe took that slice's slow ones for zeros, 10 mV of
+# false offset; the bench reads at twice that.
+STROBE_READ = "250n"
 HOLD_READ = "4.5n"   # after the sampling switch opens, before the strobe
-# A slice decides up to 95 ns after its strobe at ss_cold. Steps of 2 ns take a quarter fewer
-# iterations than 1 ns and gave the same thresholds at ss_cold; at ff_hot both stay within about
-# 0.2 mV of a run with 0.25 ns and reltol=1e-5. A 5 ns limit put them 1 to 2 mV off there.
-TRAN = "tran 2n 125n 0 2n"
+# Steps of 2 ns take a quarter fewer iterations than 1 ns and gave the same thresholds at ss_cold;
+# at ff_hot both stay within about 0.2 mV of a run with 0.25 ns and reltol=1e-5. A 5 ns limit put
+# them 1 to 2 mV off there.
+TRAN = "tran 2n 255n 0 2n"
 BOLTZMANN = 1.380649e-23
 ISOLATION_CAPACITANCE = 92e-15  # HIN and REF, each sampled again at every strobe
 
@@ -396,9 +401,17 @@ def simulate_slices(header, netlist, workdir, corner, name, body, fields, slices
         with open(os.path.join(workdir, deck), "w") as handle:
             handle.write(slice_deck(index, headers[index], netlist, corner))
         decks.append(deck)
-    with open(os.path.join(workdir, f"{name}.sp"), "w") as handle:
-        handle.write(driver(decks, body, fields))
-    output, log_path = run_ngspice(workdir, name)
+
+    # Each deck carries its own seed, so the split leaves every slice's result as it was.
+    groups = [decks[start::SLICE_RUNS] for start in range(SLICE_RUNS) if decks[start::SLICE_RUNS]]
+    names = [f"{name}_{number}" for number in range(len(groups))]
+    for run_name, group in zip(names, groups):
+        with open(os.path.join(workdir, f"{run_name}.sp"), "w") as handle:
+            handle.write(driver(group, body, fields))
+    with concurrent.futures.ThreadPoolExecutor(len(names)) as pool:
+        outputs = list(pool.map(lambda run_name: run_ngspice(workdir, run_name)[0], names))
+    output = "\n".join(outputs)
+    log_path = os.path.join(workdir, f"{name}_*.log")
 
     rows = {}
     for line in output.splitlines():
@@ -770,9 +783,12 @@ def block_runs(header, netlist, corner, folder):
     if any(line.split()[-1].lower() == "slice_core" for line in drawn) or not any(line[0] in "Cc" for line in drawn):
         fail(f"slice_pair in {netlist} is not the extracted layout")
     schematic = [index for index in range(SLICES) if index not in DRAWN]
-    rows = simulate_slices(header, netlist, str(folder / "slices"), corner, "slice_blocks", model_body(), FIELDS,
-                           schematic)
-    pair = slice_pair.measure(header, netlist, folder / "pair", corner, values["vdd"], model=True)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        slices = pool.submit(simulate_slices, header, netlist, str(folder / "slices"), corner, "slice_blocks",
+                             model_body(), FIELDS, schematic)
+        drawn_pair = pool.submit(slice_pair.measure, header, netlist, folder / "pair", corner, values["vdd"],
+                                 model=True)
+        rows, pair = slices.result(), drawn_pair.result()
     errors = tap_errors(header, netlist, folder / "ladder", corner, values)
     noise, window = comparator_noise(header, netlist, folder / "noise", corner, values)
     sampler = sampler_blocks(header, netlist, folder / "sampler", corner, values)

@@ -378,6 +378,23 @@ Icarus constructs
    Icarus refused a ?: of enum values assigned to the state register and a constant
    part-select inside always_comb. Both were rewritten as if/else and a separate assign.
 
+Calibration noise frozen into the trims (W3)
+   The transistor rows calibrate without noise, but in a part each of the seven strobes of
+   the search decides with the comparator's noise and two kT/C samples of 92 fF, about
+   0.34 mV rms at tt against a trim step of 0.45 mV, and the search freezes what the
+   decisions near the threshold got wrong into the trim. The model adds it to every
+   threshold and prints the worst trimmed offset at tap 128 with it
+   (model.trimmed_offset_noisy_mv, the project's stretch row trimmed_offset_noisy at 1.2 mV).
+   One attempt within the 24 cycles, on a scratch copy of the controller and never
+   committed: the last trim bit decided by a majority of three strobes, 22 cycles in all.
+   Over 40 noise seeds on each of the two tt mismatch samples' parameter files of the model
+   bench, the rms frozen error went from 0.349 to 0.316 mV and from 0.341 to 0.324 mV, and
+   the parts with a comparator over 1.2 mV from 10 to 8 and from 4 to 4 of 40. The worst
+   trimmed offset is the search's own residual, up to one trim step, plus the frozen error,
+   and a wrong decision on an earlier bit leaves as much as one on the last, so a vote on
+   the last bit takes off little. The controller stays as it is, and the figure is listed
+   in signoff/pending.
+
 Benches
 -------
 
@@ -391,6 +408,18 @@ Twenty-three slices in one circuit
    bench sources 23 single-slice circuits in one ngspice run instead, each with its own copy
    of the header and its own mismatch seed, because a second seed option after the header
    does not reseed.
+
+Slice bench reading CMP too early
+   In the first model-bench run after the fix of W7, slice 15 of the first ss_cold mismatch
+   sample read a trimmed offset of +9.7 mV at 0.7 V, with its trim span at that level
+   shifted by 13 mV, while every other slice read within 0.8 mV. The bench read CMP 115 ns
+   after the strobe. In a sweep on the same seeded deck, that slice set CMP 104 to 122 ns after
+   the strobe for some inputs 4 to 20 mV above its threshold at 0.7 V and at 1.1 V, and about
+   8 ns after it for others, and the slice_core from before the fix of W7 on the same deck
+   gave the same times, so the slow ones read as zeros.
+   The controller reads CMP 500 ns after the strobe. The bench now reads at 245 ns after it,
+   and slice 15 reads -0.30 mV at 0.7 V; the slice's CPU time stayed within the spread
+   between runs (27 to 32 s against 39 s for a read at 475 ns).
 
 Cells missing from a command bench
    A command bench without a cell list gets an empty netlist from the sign-off tool, and

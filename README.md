@@ -65,6 +65,29 @@ floating at the sampled tap 128. With TEST high after calibration, the controlle
 two-cycle step with TRACK in place of CAL, so that a testbench can step VIN about tap 128 and
 read every comparator's trimmed offset.
 
+## Model
+
+model/sirocco_model.sv is the analog core in real numbers, read by Icarus (`iverilog -g2012`)
+with rtl/sirocco_ctrl.sv unchanged inside it, so that calibration and conversion run the
+controller itself. HOLD tracks VIN with a time constant that depends on level, takes the
+pedestal and the kT/C noise of 2.1 pF when TRACK falls, and droops; each tap is its ideal
+level plus the string's error; each of the 23 comparators decides against a threshold that
+is its trimmed offset at the level of its input, taken from the block runs at 0.7, 1.1 and
+1.5 V (the drawn comparators 11 and 12 from the extracted pair at 0.7, 0.9, 1.1, 1.3 and
+1.5 V), with Gaussian decision noise at every strobe. Calibration runs with that noise, and
+what it freezes into each trim moves that threshold.
+
+The model bench (benches/slice_blocks.py, bench `model` of signoff/sirocco.toml) runs the
+block runs at one corner and sample: every slice's raw and trimmed offsets and trim steps,
+the drawn pair at five levels, the string's tap errors at DC, the comparator's noise from
+`.noise` (printed as an estimate), and the sampler's time constant, pedestal and droop at
+five levels with the 23 slices' load on HOLD. It writes them to a parameters file, then runs
+the model on a ramp that runs 4 LSB past both ends at 64 conversions a code and on an 8192
+sample, 127 cycle, -1 dBFS coherent sine. sirocco/linearity.py turns the records into
+code-density DNL, INL and missing codes (ramp) and SNDR (sine). Without mismatch the convert
+bench runs the same block runs and the model on its six inputs beside the transistors, and
+prints how far the two codes differ.
+
 ## Results
 
 Every figure below comes from one run of .ci/run on a clean clone of main at commit 8fbbeb4
@@ -94,8 +117,10 @@ not met or not built are listed in signoff/pending.
 | Wall time of .ci/run | 40 minutes on 8 cores | 53 min 13 s, not met | the CI run |
 
 Each comparator isolates its own input from HOLD for the strobe, as it isolates its reference
-from the tap, so no comparator sees the others' decisions, and the drawn pair converts as the
-schematic slices do. The drawn comparators' drains carry about 41 fF of wiring that the
+from the tap, so no comparator sees the others' decisions. Each isolation switch has a driver
+and a load of its own, so that the drawn comparators open theirs with the schematic slices';
+their trimmed offsets still move with input level more than the schematic's (the drawn pair's
+rows in the table). The drawn comparators' drains carry about 41 fF of wiring that the
 schematic leaves out, so their trim step is about 0.19 mV at tt against 0.46 mV and their
 range is narrower (listed in signoff/pending). The DNL, INL, SNDR, missing-code and
 model-agreement rows wait for the real-number model, and the logic and flow rows for the logic
@@ -106,8 +131,9 @@ bench and the flow script.
 The project needs the sign-off command `signoff`, installed on the machine, which runs every
 bench at the corners and mismatch samples of the specification, draws nothing itself, runs
 DRC, extraction and LVS on the drawn pair, and judges each figure. Only a run whose last line
-is SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim, Verilator, Python 3 with
-numpy, pytest and the klayout module, GNU make and a C++ compiler.
+is SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim, Verilator, Icarus Verilog
+(iverilog and vvp, for the model), Python 3 with numpy, pytest and the klayout module, GNU
+make and a C++ compiler.
 
 ## Running
 
