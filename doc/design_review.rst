@@ -236,3 +236,90 @@ through by hand. These findings changed the design as follows.
        loses its kick within a nanosecond while HOLD keeps its own.
      - Each reference node stays isolated from its tap for the strobe.
      - The convert inputs at 3.5 and 252.5 LSB.
+
+Review of the corners and the drawn pair
+----------------------------------------
+
+The plan for the model, the logic and CI was read against the landed converter and worked
+through with short calculations (W1 to W6). W7 came from inputs that no bench of the project
+had tried, 56.6 and 57.4 LSB, run through the landed converter at tt and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 36 28 22
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - serious
+     - A model with a linear trim and its own search trims out the shift that swapped trim
+       weights leave, so DNL does not move and a trim-weight fault passes, while the
+       transistor search leaves 1.5 to 8.5 mV.
+     - The model's thresholds are the block run's trimmed offsets, measured at the code that
+       the transistor search reached, plus the noise that the model's own calibration
+       freezes into each trim. The fault aims at a DNL row at tt with two mismatch samples.
+     - fault_trim_weights (tests/faults/trim_weights.patch) on row dnl_two_samples, which
+       reads 0.50 LSB in both samples without it: 1.46 and 1.53 LSB, with trimmed offsets of
+       6.2 to 7.0 mV at tap 128, in a run of the patched copy of 6aacb42 outside CI.
+   * - W2
+     - moderate
+     - ff at 1.62 V and 125 C lies inside the specification's ranges, and there a slice
+       trimmed at 1.1 V read 4.08 mV off at 1.5 V, mostly a shift common to all comparators.
+     - Project rows dnl, missing_codes, inl and sndr at ff_hot_low_supply with three samples.
+     - The project's rows at ff_hot_low_supply: no missing codes and an SNDR of 45.7 to
+       46.3 dB, met; a DNL of 0.84 to 1.26 LSB and an INL of 1.03 to 1.25 LSB, not met,
+       because there the drawn comparators sit near 0 mV at 1.5 V while the schematic slices
+       sit at -2.9 to -4.1 mV. Three attempts on the schematic slices left it (Design
+       failures, Comparator slice), and both rows are listed.
+   * - W3
+     - serious
+     - Each decision carries comparator noise and two kT/C samples of 92 fF, and calibration
+       freezes one decision a bit into every trim, which the noiseless transistor rows cannot
+       see.
+     - The model carries decision noise at every strobe and the frozen calibration error in
+       every threshold, and prints the trimmed offset with that error.
+     - Row trimmed_offset_noisy (stretch, 1.2 mV): up to 1.16 mV at tt, 1.28 mV at ss_cold
+       and 1.47 mV at ff_hot over three samples, listed. One attempt, a majority of three
+       strobes on the last trim bit on a scratch copy of the controller, left the worst
+       trimmed offset as it was over 40 noise seeds (Design failures, Controller and
+       co-simulation).
+   * - W4
+     - moderate
+     - The 23 HIN isolation switches sit in the tracking path, and at ss_cold HOLD tracked a
+       100 mV step into 0.948 V with about 230 ns against 125 ns.
+     - The convert input at 79.5 LSB follows the 252.5 LSB input, and the model tracks with
+       the block run's time constant at 0.7, 0.9, 1.1, 1.3 and 1.5 V.
+     - Convert reads 79.5 LSB as 79 at every corner and sample. The model bench gives 173 to
+       204 ns at 0.9 V at ss_cold and 24 to 30 ns at tt and ff_hot, and the sndr row holds
+       at 47.0 dB or more, so the switches stay as they are and the time constant is listed
+       against the plan's 125 ns.
+   * - W5
+     - moderate
+     - Nine model runs, nine fault reruns on dnl and the agreement's block runs take CI to
+       about 70 to 85 minutes on 8 cores.
+     - The trim-weight fault reruns two model runs, and .ci/run stays under 90 minutes.
+     - The trim-weight fault reruns the two model runs of row dnl_two_samples. The slice runs
+       of the model bench are split over three ngspice runs beside the drawn pair's, and the
+       two configurations run side by side. The README's results give the wall time of .ci/run on a clean clone.
+   * - W6
+     - moderate
+     - A -1 dBFS sine never reaches codes 0 to 13 and 242 to 255, so a code-density DNL from
+       it counts 28 missing codes or skips the end windows.
+     - DNL, INL and missing codes come from a ramp that runs 4 LSB past both references, at
+       64 conversions a code; the sine serves SNDR only.
+     - tests/test_linearity.py, and the dnl, missing_codes and inl rows.
+   * - W7
+     - serious
+     - At tt and ff_hot without mismatch, inputs near 0.878 V (56.6 and 57.4 LSB) read 55,
+       because the drawn comparators 11 and 12 decided about 7 mV off there.
+     - Each isolation gate has an inverter of its own from CLKS beside its switch, loaded by
+       a 0.84/4.5 um MOS capacitor of about 30 fF, about twice a drawn gate's wiring (8.4 to
+       8.7 fF extracted), and strobe_b drives only the tail's late phase, with the same
+       load (Design failures, Drawn slice pair).
+     - The convert bench with inputs 56.6 and 57.4 LSB at tt and ff_hot without mismatch on
+       the netlists and layout of 3a441ab, outside CI: 56 and 57 at both corners. The pair
+       bench prints the drawn comparators' trimmed offsets at five levels at every corner,
+       and the model takes comparators 11 and 12 from the extracted pair.

@@ -172,6 +172,27 @@ Strobe glitch at the rising clock edge
    during the sample (a -9.7 mV pedestal at ff_hot). EN now passes a slow inverter chain in
    the drivers before the strobe gate.
 
+Offset bow at the fast corner with the low supply (W2)
+   At ff, 1.62 V and 125 C the schematic slices' trimmed offsets at 1.5 V sit at -2.9 to
+   -4.1 mV over three mismatch samples, while the drawn comparators 11 and 12 sit within
+   0.6 mV of zero there. The model then makes the codes beside the drawn pair near the top
+   of the range wide or narrow, with a DNL of 0.84 to 1.26 LSB and an INL of 1.03 to 1.25 LSB
+   against 0.9 and 1 LSB. The bow is common to the schematic slices, with a spread of about
+   0.4 mV, so it is a gain error of about 1 LSB at the top for them alone. Three attempts on
+   scratch copies of the third sample's netlist, each a model-bench run at that corner:
+
+   - twelve tail mirror copies in place of six: DNL 1.21, INL 1.22 LSB, and the bow of the
+     schematic slices unchanged (-2.8 to -4.8 mV);
+   - an input pair of 8/1 um in place of 4/0.5 um: DNL 1.21, INL 1.10 LSB, bow -2.7 to
+     -4.3 mV;
+   - the drawn slice's extracted wiring on the schematic slice's drains, outputs, latch
+     inputs and common node: DNL 1.26, INL 0.99 LSB, bow -2.9 to -4.0 mV.
+
+   Without them that sample reads 1.26 and 1.03 LSB. None moved the schematic slices toward
+   the drawn pair, so the difference lies elsewhere, in the drawn input and isolation wiring
+   or in the two benches that measure them (the slice bench and the pair's own deck). The
+   rows stay listed in signoff/pending.
+
 Drawn slice pair
 ----------------
 

@@ -122,8 +122,9 @@ and a load of its own, so that the drawn comparators open theirs with the schema
 their trimmed offsets still move with input level more than the schematic's (the drawn pair's
 rows in the table). The drawn comparators' drains carry about 41 fF of wiring that the
 schematic leaves out, so their trim step is about 0.19 mV at tt against 0.46 mV and their
-range is narrower (listed in signoff/pending). The DNL, INL, SNDR, missing-code and
-model-agreement rows wait for the real-number model, and the logic and flow rows for the logic
+range is narrower (listed in signoff/pending). At ff, 1.62 V and 125 C the schematic slices'
+trimmed offsets bow to about -3.5 mV at 1.5 V while the drawn pair's stay near zero, so the
+model's DNL and INL there miss their rows (listed). The logic and flow rows wait for the logic
 bench and the flow script.
 
 ## Tools
