@@ -261,7 +261,7 @@ def model_codes(folder):
     vrefp = float(os.environ.get("SIGNOFF_VREFP", "1.5"))
     lsb = (vrefp - vrefn) / 256
     parameters = slice_blocks.parameters_file(env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"),
-                                              env("SIGNOFF_CORNER"), folder)
+                                              env("SIGNOFF_CORNER"), folder, runs=1)
     result = model.run(parameters, [vrefn + code * lsb for code in INPUTS_LSB], folder, seed=1)
     (folder / "codes.txt").write_text(" ".join(str(code) for code in result["codes"]) + "\n")
 

@@ -389,7 +389,7 @@ def run_slices(name, body, fields):
     return simulate_slices(header, netlist, workdir, corner, name, body, fields, range(SLICES))
 
 
-def simulate_slices(header, netlist, workdir, corner, name, body, fields, slices):
+def simulate_slices(header, netlist, workdir, corner, name, body, fields, slices, runs=SLICE_RUNS):
     os.makedirs(workdir, exist_ok=True)
     netlist = os.path.abspath(netlist)
     write_spiceinit(workdir)
@@ -403,7 +403,7 @@ def simulate_slices(header, netlist, workdir, corner, name, body, fields, slices
         decks.append(deck)
 
     # Each deck carries its own seed, so the split leaves every slice's result as it was.
-    groups = [decks[start::SLICE_RUNS] for start in range(SLICE_RUNS) if decks[start::SLICE_RUNS]]
+    groups = [decks[start::runs] for start in range(runs) if decks[start::runs]]
     names = [f"{name}_{number}" for number in range(len(groups))]
     for run_name, group in zip(names, groups):
         with open(os.path.join(workdir, f"{run_name}.sp"), "w") as handle:
@@ -770,8 +770,10 @@ def comparator_entries(rows, pair):
     return entries
 
 
-def block_runs(header, netlist, corner, folder):
+def block_runs(header, netlist, corner, folder, runs=SLICE_RUNS):
     """Every block run at this header's corner and sample, each in its own subfolder of folder.
+
+    With runs = 1 everything runs in turn on one core.
 
     Returns the model's parameters and what the figures need besides them.
     """
@@ -783,9 +785,9 @@ def block_runs(header, netlist, corner, folder):
     if any(line.split()[-1].lower() == "slice_core" for line in drawn) or not any(line[0] in "Cc" for line in drawn):
         fail(f"slice_pair in {netlist} is not the extracted layout")
     schematic = [index for index in range(SLICES) if index not in DRAWN]
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(1 + (runs > 1)) as pool:
         slices = pool.submit(simulate_slices, header, netlist, str(folder / "slices"), corner, "slice_blocks",
-                             model_body(), FIELDS, schematic)
+                             model_body(), FIELDS, schematic, runs)
         drawn_pair = pool.submit(slice_pair.measure, header, netlist, folder / "pair", corner, values["vdd"],
                                  model=True)
         rows, pair = slices.result(), drawn_pair.result()
@@ -805,7 +807,7 @@ def block_runs(header, netlist, corner, folder):
     return parameters, {"rows": rows, "pair": pair, "window": window}
 
 
-def parameters_file(header, netlist, corner, folder):
+def parameters_file(header, netlist, corner, folder, runs=SLICE_RUNS):
     """The block runs and the model's parameter file for a header, netlist and corner, all inside folder.
 
     Returns the file's path. Reads nothing from the environment, so a bench can run it beside its own
@@ -813,7 +815,7 @@ def parameters_file(header, netlist, corner, folder):
     """
     from sirocco import model
 
-    parameters, _ = block_runs(header, netlist, corner, folder)
+    parameters, _ = block_runs(header, netlist, corner, folder, runs)
     path = pathlib.Path(folder) / "parameters.txt"
     model.write_parameters(path, parameters)
     return path

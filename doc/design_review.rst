@@ -303,7 +303,10 @@ had tried, 56.6 and 57.4 LSB, run through the landed converter at tt and ff_hot.
      - The trim-weight fault reruns two model runs, and .ci/run stays under 90 minutes.
      - The trim-weight fault reruns the two model runs of row dnl_two_samples. The slice runs
        of the model bench are split over three ngspice runs beside the drawn pair's, and the
-       two configurations run side by side. The README's results give the wall time of .ci/run on a clean clone.
+       two configurations run side by side. A .ci/run of 6c02a7d on a clean clone was stopped
+       at 91 minutes before its end, because the split model runs took the cores from the
+       convert runs; the model and drift benches now run at a lower priority. Listed as
+       ci_time.
    * - W6
      - moderate
      - A -1 dBFS sine never reaches codes 0 to 13 and 242 to 255, so a code-density DNL from

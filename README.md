@@ -90,31 +90,46 @@ prints how far the two codes differ.
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of main at commit 8fbbeb4
-(the CI run), unless the row names another run. Slices 11 and 12 are the extracted pair
-wherever a row says extracted, and every other block is the schematic. The specification's
-limits are in signoff/sirocco.limits.toml and signoff/slice_pair.limits.toml. Rows that are
-not met or not built are listed in signoff/pending.
+The figures below come from a run of .ci/run on a clean clone of main at commit 6c02a7d (the
+CI run), which was stopped at 91 minutes before its last runs: the convert runs at ss_cold and
+ff_hot without mismatch, the model and droop runs at ff, 1.62 V, 125 C, and the planted faults.
+Those figures come from runs of the same benches on 6aacb42 outside CI (the model rows, model
+agreement and the trim-weight fault), whose figures equal the CI run's wherever both ran. The
+source says whether a figure comes from the real-number model, from the schematic (every block
+but slices 11 and 12) or from the extracted pair (slices 11 and 12 as drawn); the convert bench
+runs the schematic with the extracted pair. The specification's limits are in
+signoff/sirocco.limits.toml and signoff/slice_pair.limits.toml, and the project's own rows in
+signoff/sirocco.toml. Rows that are not met or not built are listed in signoff/pending.
 
 | Figure | Limit | Result | Source |
 |---|---|---|---|
-| Worst code error, six DC inputs, tt without mismatch | 1 LSB | 0 LSB, met (codes 3, 47, 79, 128, 224, 252) | schematic with the extracted pair |
-| Worst code error, three corners, three samples each | 1 LSB | 1 LSB, met (0 in four of the nine runs) | schematic with the extracted pair |
-| Trimmed offset at tap 128, every comparator | 1.2 mV | within 0.6 mV for all 23 comparators in every run but one; in ff_hot sample 1 the drawn comparator 11 reads between 0.6 and 1.2 mV, met at the limit | schematic with the extracted pair |
-| Calibration cycles from reset release | 24 | 18 at every corner and sample | schematic with the extracted pair |
-| TRIM_SAT | | 0 in every run (drawn pair at trim codes 31 to 72) | schematic with the extracted pair |
-| Analog supply plus reference power, tt | 25 uW (stretch 12 uW) | 13.4 uW, stretch not met | schematic with the extracted pair |
-| Hold droop, ff_hot, 0.7 V and 1.5 V | 0.8 mV | 0.34 and 0.08 mV | schematic sampler, droop deck, extracted pair |
-| Hold droop, ff, 1.62 V, 125 C (crossed corner), 0.7 V and 1.5 V | 0.8 mV | 0.33 and 0.14 mV | schematic sampler, droop deck, extracted pair |
-| Raw comparator offset, worst of 23 | reported | 6.6 to 7.9 mV (tt), 6.2 to 7.9 (ss_cold), 6.9 to 8.3 (ff_hot) | schematic, model bench, three samples |
-| Trimmed offset at 0.7 / 1.1 / 1.5 V, worst of 23 | reported (plan: 1.0 mV) | 0.58 / 0.43 / 1.68 mV (tt), 0.93 / 0.33 / 1.83 (ss_cold), 2.13 / 0.63 / 1.18 (ff_hot) | schematic, model bench, three samples |
-| Trim step at 0.7 / 1.1 / 1.5 V | 0.7 mV, within 10% over the range | 0.47 / 0.46 / 0.45 (tt), 0.36 / 0.36 / 0.35 (ss_cold), 0.61 / 0.60 / 0.59 (ff_hot) | schematic, model bench |
-| Trim range at 1.1 V, smaller half | 20 mV | 27.2 (tt), 21.2 (ss_cold), 36.4 (ff_hot) | schematic, model bench |
-| Trim range of the drawn pair at 1.1 V, without mismatch | 20 mV on either side | -12.0 to +12.6 mV (tt), -9.0 to +10.0 (ss_cold), -15.3 to +17.5 (ff_hot), not met | extracted pair, make pair-codes on the layout of d02afb2 |
-| Offset trimmed at 27 C, read at -40 C and 125 C (stretch) | 2 mV | 1.93 to 2.32 mV over three samples, stretch not met | schematic, drift bench, three samples at tt |
-| Trimmed offset of the drawn pair at tap 128, worst of two, three samples | 1.2 mV | 0.08 to 0.23 mV (tt), 0.13 to 0.18 (ss_cold), 0.37 (ff_hot), met; trim codes 26 to 104 | extracted pair, pair bench, SIGNOFF PASS of signoff/slice_pair.toml |
-| CPU time of one convert run | 10 minutes at ss_cold | 15 to 18 minutes with eight runs at once, not met | ngspice accounting in each convert log |
-| Wall time of .ci/run | 40 minutes on 8 cores | 53 min 13 s, not met | the CI run |
+| Worst code error, six DC inputs, tt without mismatch | 1 LSB | 1 LSB, met (codes 3, 47, 128, 224, 253, 79; 252.5 LSB reads 253) | schematic, convert bench |
+| Worst code error, three corners, three samples each | 1 LSB | 1 LSB, met (0 in the three ss_cold runs) | schematic, convert bench |
+| Trimmed offset at tap 128, every comparator | 1.2 mV | within 0.6 mV for all 23 comparators in every run, met | schematic, convert bench |
+| Calibration cycles from reset release | 24 | 18 at every corner and sample | schematic, convert bench |
+| TRIM_SAT | | 0 in every run | schematic, convert bench |
+| Analog supply plus reference power, tt | 25 uW (stretch 12 uW) | 16.2 to 16.3 uW, met; stretch not met | schematic, convert bench |
+| Model against transistors, six DC inputs without mismatch | 1 LSB | 0 (tt), 1 (ss_cold), 0 (ff_hot), met | model and schematic, convert bench |
+| DNL, three corners, three samples each | 0.9 LSB | 0.50 to 0.58 LSB (tt), 0.42 to 0.55 (ss_cold), 0.46 to 0.78 (ff_hot), met | model |
+| Missing codes | 0 | 0 in every run, met | model |
+| INL | 1 LSB | 0.40 to 0.74 LSB (tt), 0.43 to 0.47 (ss_cold), 0.50 to 0.61 (ff_hot), met | model |
+| SNDR, -1 dBFS coherent sine | 45 dB | 47.4 to 47.8 dB (tt), 47.7 to 47.9 (ss_cold), 47.0 to 47.4 (ff_hot), met | model |
+| DNL, INL, missing codes and SNDR at ff, 1.62 V, 125 C (project rows, three samples) | 0.9 LSB, 1 LSB, 0, 45 dB | DNL 0.84 to 1.26 LSB and INL 1.03 to 1.25 LSB, not met; no missing codes and 45.7 to 46.3 dB, met | model |
+| DNL at tt with two samples (project row of the trim-weight fault) | 0.9 LSB | 0.50 LSB in both samples, met; 1.46 and 1.53 LSB with the trim-weight fault, caught | model |
+| Trimmed offset at tap 128 with the noise that calibration freezes (project stretch row) | 1.2 mV | up to 1.16 mV (tt), 1.28 (ss_cold), 1.47 (ff_hot), 1.43 (ff, 1.62 V, 125 C), stretch not met | model |
+| Hold droop, ff_hot and ff, 1.62 V, 125 C, at 0.7 V and 1.5 V | 0.8 mV | 0.34 and 0.08 mV at ff_hot, met; ff, 1.62 V, 125 C not rerun since 8fbbeb4 (0.33 and 0.14 mV there) | schematic, droop deck |
+| Raw comparator offset, worst of 23 | reported | 5.9 to 7.5 mV (tt), 6.1 to 7.5 (ss_cold), 6.3 to 7.9 (ff_hot) | schematic and extracted, model bench |
+| Trimmed offset at 0.7 / 1.1 / 1.5 V, worst of 23 | reported (plan: 1.0 mV) | 1.61 / 0.43 / 1.75 mV (tt), 1.38 / 0.33 / 1.38 (ss_cold), 2.80 / 1.03 / 2.01 (ff_hot), 0.83 / 0.53 / 4.23 (ff, 1.62 V, 125 C) | schematic and extracted, model bench |
+| Trim step at 0.7 / 1.1 / 1.5 V, schematic slices | 0.7 mV, within 10% over the range | 0.46 / 0.45 / 0.44 (tt), 0.36 / 0.37 / 0.35 (ss_cold), 0.61 / 0.60 / 0.59 (ff_hot) | schematic, model bench |
+| Trim range at 1.1 V, smaller half, worst of 23 | 20 mV | 11.9 mV (tt), 9.1 (ss_cold), 15.7 (ff_hot), the drawn pair's, not met (the schematic slices exceed 20 mV) | extracted, model bench |
+| Comparator noise (estimate from .noise) and decision noise | reported | 0.15 and 0.34 mV (tt), 0.11 and 0.29 (ss_cold), 0.21 and 0.41 (ff_hot) | schematic, model bench |
+| Tracking time constant at 0.9 V, 23 HIN switches loading HOLD | plan: 125 ns | 28.8 ns (tt), 173 to 204 ns (ss_cold), 23.9 ns (ff_hot) | schematic, model bench |
+| Offset trimmed at 27 C, read at -40 C and 125 C (stretch) | 2 mV | 2.08 to 2.53 mV over three samples, stretch not met | schematic, drift bench, three samples at tt |
+| Trimmed offset of the drawn pair at tap 128, worst of two, three samples | 1.2 mV | 0.13 to 0.18 mV (tt), 0.13 to 0.18 (ss_cold), 0.32 to 0.52 (ff_hot), met | extracted, pair bench |
+| Trimmed offset of the drawn pair at 0.7 / 1.5 V, worst of two, three samples | reported | 2.95 / -0.85 mV (tt), 0.65 / -0.55 (ss_cold), 4.75 / -1.25 (ff_hot) | extracted, pair bench |
+| CPU time of one convert run | 10 minutes at ss_cold | 1,809 to 2,102 s with eight runs at once and model runs beside them, not met | ngspice accounting in each convert log |
+| CPU time of one model bench run | 6 minutes at ss_cold | 1,343 to 1,431 s at ss_cold with eight jobs at once, not met | each model bench log |
+| Wall time of .ci/run | 40 minutes on 8 cores (90 at most) | stopped at 90 min 56 s before its end, not met | the CI run |
 
 Each comparator isolates its own input from HOLD for the strobe, as it isolates its reference
 from the tap, so no comparator sees the others' decisions. Each isolation switch has a driver
