@@ -121,8 +121,8 @@ signoff/sirocco.toml. Rows that are not met or not built are listed in signoff/p
 | Raw comparator offset, worst of 23 | reported | 5.9 to 7.5 mV (tt), 6.1 to 7.5 (ss_cold), 6.3 to 7.9 (ff_hot) | schematic and extracted, model bench |
 | Trimmed offset at 0.7 / 1.1 / 1.5 V, worst of 23 | reported (plan: 1.0 mV) | 1.61 / 0.43 / 1.75 mV (tt), 1.38 / 0.33 / 1.38 (ss_cold), 2.80 / 1.03 / 2.01 (ff_hot), 0.83 / 0.53 / 4.23 (ff, 1.62 V, 125 C) | schematic and extracted, model bench |
 | Trim step at 0.7 / 1.1 / 1.5 V, schematic slices | 0.7 mV, within 10% over the range | 0.46 / 0.45 / 0.44 (tt), 0.36 / 0.37 / 0.35 (ss_cold), 0.61 / 0.60 / 0.59 (ff_hot) | schematic, model bench |
-| Trim range at 1.1 V, smaller half, worst of 23 | 20 mV | 11.9 mV (tt), 9.1 (ss_cold), 15.7 (ff_hot), the drawn pair's, not met (the schematic slices exceed 20 mV) | extracted, model bench |
-| Comparator noise (estimate from .noise) and decision noise | reported | 0.15 and 0.34 mV (tt), 0.11 and 0.29 (ss_cold), 0.21 and 0.41 (ff_hot) | schematic, model bench |
+| Trim range at 1.1 V, smaller half, worst of 23 | 20 mV | 11.9 mV (tt), 9.1 (ss_cold), 15.7 (ff_hot), the drawn pair's, not met; the schematic slices give 27.0, 21.3 and 36.7 mV | extracted and schematic, model bench |
+| Comparator noise (estimate from .noise) and decision noise | reported | 0.15 and 0.34 mV (tt), 0.12 and 0.29 (ss_cold), 0.21 and 0.41 (ff_hot), worst of three samples | schematic, model bench |
 | Tracking time constant at 0.9 V, 23 HIN switches loading HOLD | plan: 125 ns | 28.8 ns (tt), 173 to 204 ns (ss_cold), 23.9 ns (ff_hot) | schematic, model bench |
 | Offset trimmed at 27 C, read at -40 C and 125 C (stretch) | 2 mV | 2.08 to 2.53 mV over three samples, stretch not met | schematic, drift bench, three samples at tt |
 | Trimmed offset of the drawn pair at tap 128, worst of two, three samples | 1.2 mV | 0.13 to 0.18 mV (tt), 0.13 to 0.18 (ss_cold), 0.32 to 0.52 (ff_hot), met | extracted, pair bench |
