@@ -442,6 +442,14 @@ Slice bench reading CMP too early
    and slice 15 reads -0.30 mV at 0.7 V; the slice's CPU time stayed within the spread
    between runs (27 to 32 s against 39 s for a read at 475 ns).
 
+Model runs starving the convert runs
+   With the slice runs of each model and drift run split over three ngspice runs beside the
+   drawn pair's, a .ci/run of 6c02a7d on a clean clone put up to 24 ngspice runs on 8 cores.
+   The convert runs, whose length sets the whole run's, got about 40% of a core each, took up
+   to 52 minutes and 2,100 s of CPU, and the run was stopped at 91 minutes before its end. The
+   model and drift benches now run at nice 10, so they take only the cores that the convert
+   runs leave, and the convert bench's own model child runs its block runs in turn on one core.
+
 Cells missing from a command bench
    A command bench without a cell list gets an empty netlist from the sign-off tool, and
    ngspice stopped at the first unknown subcircuit. The convert and model benches list the
