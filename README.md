@@ -166,7 +166,9 @@ make pair-codes       # the drawn pair's offsets at five fixed trim codes at eac
 
 `make convert` runs `signoff sim signoff/sirocco.toml convert --corner tt --samples 0`. The
 sign-off runs use one job a core, held to what free memory allows (a convert run holds about
-2.5 GB). Runs land in build/signoff/, and .ci/run prints its wall time.
+2.5 GB). The drawn pair's configuration runs beside the converter's, and the model and drift
+benches run at a lower priority than the convert runs, whose length sets the whole run's. Runs
+land in build/signoff/, and .ci/run prints its wall time.
 
 ## Documents
 
