@@ -30,8 +30,11 @@ TAP_RESISTANCE = "64k"  # Thevenin resistance of the ladder at mid-string
 TRIP = 0.8           # CMP threshold in V, below the lowest supply's half rail
 # The controller reads CMP 500 ns after the strobe. At ss_cold a slice took up to 122 ns
 # to set CMP, and a read at 115 ns after the strobe took that slice's slow ones for zeros, 10 mV of
-# false offset; the bench reads at twice that.
-STROBE_READ = "250n"
+# false offset; the bench reads at twice that. A strobe's transient stops as soon as the latch has
+# taken its decision (DECIDED), and CMP is read where it stopped: the decision is then the one that
+# a read at 250 ns gives, as its latch no longer turns.
+STROBE_TRAN = "tran 2n 250n 0 2n"
+DECIDED = 0.75       # of the supply: the latch output and the set or reset input that drove it
 HOLD_READ = "4.5n"   # after the sampling switch opens, before the strobe
 # Steps of 2 ns take a quarter fewer iterations than 1 ns and gave the same thresholds at ss_cold;
 # at ff_hot both stay within about 0.2 mV of a run with 0.25 ns and reltol=1e-5. A 5 ns limit put
@@ -43,6 +46,11 @@ ISOLATION_CAPACITANCE = 92e-15  # HIN and REF, each sampled again at every strob
 # RESULT FIELDS, in the order the deck echoes them
 FIELDS = ["raw", "low0", "mid0", "high0", "low127", "mid127", "high127",
           "code", "trim_mid", "trim_low", "trim_high", "errors"]
+# The trim's ends at 0.7 V and 1.5 V give only the plan's check of the trim step over the range,
+# which follows the devices' bias rather than their mismatch, so they are taken on three slices.
+# The model takes every comparator's step at 1.1 V.
+ENDS_SLICES = (0, 10, 22)
+ENDS_FIELDS = ("low0", "high0", "low127", "high127")
 
 
 def fail(message):
@@ -73,6 +81,13 @@ def header_values(header):
         except (AttributeError, ValueError):
             fail(f"no {name} in {header}")
     return values
+
+
+def has_mismatch(header):
+    """False only where the header switches the kit's mismatch off."""
+    found = re.search(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*(\S+)", pathlib.Path(header).read_text(),
+                      re.IGNORECASE | re.MULTILINE)
+    return not found or float(found.group(1)) != 0
 
 
 def seeded_headers(header, workdir):
@@ -249,8 +264,8 @@ def strobe():
     return ["let cmpval = -10",
             "let held = -10",
             "alter VHOLD dc = target - pedestal",
-            TRAN,
-            f"meas tran cmpval find v(CMP) at={STROBE_READ}",
+            STROBE_TRAN,
+            "let cmpval = v(CMP)[length(v(CMP)) - 1]",
             f"meas tran held find v(HOLD) at={HOLD_READ}",
             "let decision = 0",
             "if cmpval < -1",
@@ -336,28 +351,56 @@ def calibration(settle=True):
     return lines
 
 
-def driver(decks, body, fields):
-    """One ngspice run that sources each slice deck in turn and echoes its fields."""
+def decided(vdd):
+    """Breakpoints that end a strobe's transient once the output latch holds its decision.
+
+    Both of the latch's inputs must have split, so a common-mode dip of the regeneration nodes
+    early in the strobe, which lifts set and reset together, does not end it.
+    """
+    high, low = DECIDED * vdd, (1 - DECIDED) * vdd
+    return [f"stop when v(CMP) > {high:.4f} when v(xs.xcore.set) > {high:.4f} when v(xs.xcore.reset) < {low:.4f}",
+            f"stop when v(CMP) < {low:.4f} when v(xs.xcore.reset) > {high:.4f} when v(xs.xcore.set) < {low:.4f}"]
+
+
+def driver(parts, fields, vdd):
+    """One ngspice run that sources each slice deck in turn and echoes its fields.
+
+    parts is a list of (decks, body): each body runs on its own decks.
+    """
     names = ["cmpval", "decision", "errors", "bitval", "center", "halfwidth", "steps", "low",
              "high", "count", "mid", "target", "held", "hold_level",
              "pedestal", "edge", "code", "trial"] + [field for field in fields if field != "errors"]
     lines = ["* slice_blocks driver", ".control", "set noaskquit"]
     # every vector is made before the first analysis so that it lives in the const plot
     lines += [f"let {name} = 0" for name in dict.fromkeys(names)]
-    lines.append("foreach deck " + " ".join(decks))
-    steps = ["source $deck",
-             "save v(CMP) v(HOLD)",
-             "let errors = 0",
-             "let pedestal = 0"]
-    steps += body
-    steps.append("echo RESULT $deck " + " ".join(f"$&{field}" for field in fields))
-    steps.append("remcirc")
-    lines += ["  " + line for line in steps]
-    lines += ["end", "quit", ".endc", ".end"]
+    for decks, body in parts:
+        lines += deck_loop(decks, body, fields, vdd)
+    lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def model_body():
+def deck_loop(decks, body, fields, vdd):
+    """A foreach over decks that runs body on each and echoes its fields."""
+    lines = ["foreach deck " + " ".join(decks)]
+    steps = ["source $deck",
+             "save v(CMP) v(HOLD) v(xs.xcore.set) v(xs.xcore.reset)"]
+    steps += decided(vdd)
+    steps += ["let errors = 0",
+             "let pedestal = 0"]
+    steps += body
+    steps.append("echo RESULT $deck " + " ".join(f"$&{field}" for field in fields))
+    steps += ["delete all", "remcirc"]
+    lines += ["  " + line for line in steps]
+    lines.append("end")
+    return lines
+
+
+def model_body_for(index):
+    """The model's body for one slice: the trim's ends at 0.7 V and 1.5 V on ENDS_SLICES only."""
+    return model_body(ends=index in ENDS_SLICES)
+
+
+def model_body(ends=True):
     """Searches grouped by level. Only the first strobes to settle the pedestal; later ones take the
     last strobe's, and the held-level bracket absorbs its change between levels.
 
@@ -376,10 +419,14 @@ def model_body():
     for level, name in ((LEVEL_LOW, "low"), (LEVEL_HIGH, "high")):
         body += set_code("code")
         body += search(f"trim_{name}", level, "0", "0.0032", 7, settle=False)
-        body += set_code("0")
-        body += search(f"{name}0", level, "mid0", "0.0032", 3, settle=False)
-        body += set_code("127")
-        body += search(f"{name}127", level, "mid127", "0.0032", 3, settle=False)
+        if ends:
+            body += set_code("0")
+            body += search(f"{name}0", level, "mid0", "0.0032", 3, settle=False)
+            body += set_code("127")
+            body += search(f"{name}127", level, "mid127", "0.0032", 3, settle=False)
+        else:
+            # echoed as none, so that no slice reports the last one's ends
+            body += [f"let {name}0 = -1e9", f"let {name}127 = -1e9"]
     return body
 
 
@@ -394,9 +441,11 @@ def simulate_slices(header, netlist, workdir, corner, name, body, fields, slices
     netlist = os.path.abspath(netlist)
     write_spiceinit(workdir)
 
+    # Without mismatch every schematic slice is the same circuit, so one stands for them all.
+    simulated = list(slices) if has_mismatch(header) else list(slices)[:1]
     decks = []
     headers = seeded_headers(header, workdir)
-    for index in slices:
+    for index in simulated:
         deck = f"slice_{index:02d}.cir"
         with open(os.path.join(workdir, deck), "w") as handle:
             handle.write(slice_deck(index, headers[index], netlist, corner))
@@ -405,9 +454,16 @@ def simulate_slices(header, netlist, workdir, corner, name, body, fields, slices
     # Each deck carries its own seed, so the split leaves every slice's result as it was.
     groups = [decks[start::runs] for start in range(runs) if decks[start::runs]]
     names = [f"{name}_{number}" for number in range(len(groups))]
+    bodies = {deck: body(index) if callable(body) else body for index, deck in zip(simulated, decks)}
     for run_name, group in zip(names, groups):
+        parts = []
+        for deck in group:
+            if parts and parts[-1][1] == bodies[deck]:
+                parts[-1][0].append(deck)
+            else:
+                parts.append(([deck], bodies[deck]))
         with open(os.path.join(workdir, f"{run_name}.sp"), "w") as handle:
-            handle.write(driver(group, body, fields))
+            handle.write(driver(parts, fields, header_values(header)["vdd"]))
     with concurrent.futures.ThreadPoolExecutor(len(names)) as pool:
         outputs = list(pool.map(lambda run_name: run_ngspice(workdir, run_name)[0], names))
     output = "\n".join(outputs)
@@ -422,7 +478,8 @@ def simulate_slices(header, netlist, workdir, corner, name, body, fields, slices
             except ValueError:
                 continue
             if all(math.isfinite(value) for value in values):
-                rows[parts[1]] = dict(zip(fields, values))
+                # a field echoed as -1e9 was not measured on that slice
+                rows[parts[1]] = {field: value for field, value in zip(fields, values) if value != -1e9}
     missing = [deck for deck in decks if deck not in rows]
     if missing:
         fail(f"no result for {', '.join(missing)}, see {log_path}")
@@ -431,12 +488,14 @@ def simulate_slices(header, netlist, workdir, corner, name, body, fields, slices
         fail(f"unmeasured strobe or offset outside +-102 mV in {', '.join(failed)}, see {log_path}")
 
     ordered = [rows[deck] for deck in decks]
+    if len(simulated) < len(slices):
+        ordered = ordered * len(slices)
     with open(os.path.join(workdir, f"{name}.csv"), "w") as table:
         names = [field for field in fields if field != "errors"]
         table.write("slice," + ",".join(names) + "\n")
         for index, row in zip(slices, ordered):
-            values = [f"{int(round(row[field]))}" if field == "code" else f"{row[field] * 1e3:.3f}"
-                      for field in names]
+            values = ["" if field not in row else f"{int(round(row[field]))}" if field == "code"
+                      else f"{row[field] * 1e3:.3f}" for field in names]
             table.write(f"{index}," + ",".join(values) + "\n")
     return ordered
 
@@ -787,7 +846,7 @@ def block_runs(header, netlist, corner, folder, runs=SLICE_RUNS):
     schematic = [index for index in range(SLICES) if index not in DRAWN]
     with concurrent.futures.ThreadPoolExecutor(1 + (runs > 1)) as pool:
         slices = pool.submit(simulate_slices, header, netlist, str(folder / "slices"), corner, "slice_blocks",
-                             model_body(), FIELDS, schematic, runs)
+                             model_body_for, FIELDS, schematic, runs)
         drawn_pair = pool.submit(slice_pair.measure, header, netlist, folder / "pair", corner, values["vdd"],
                                  model=True)
         rows, pair = slices.result(), drawn_pair.result()
@@ -842,8 +901,8 @@ def figures(parameters, extra):
         return max(abs(value) for value in values) * 1e3
 
     def step(level):
-        # the drawn pair's trim ends are measured at tap 128 only
-        return max((row[f"{level}127"] - row[f"{level}0"]) / 127 for row in rows) * 1e3
+        # on ENDS_SLICES only; the drawn pair's trim ends are measured at tap 128 only
+        return max((row[f"{level}127"] - row[f"{level}0"]) / 127 for row in rows if f"{level}0" in row) * 1e3
 
     half_ranges = [min(row["raw"] - row["mid0"], row["mid127"] - row["raw"]) for row in rows]
     half_ranges += [min(side["raw"] - side["code0"], side["code127"] - side["raw"]) for side in drawn]
