@@ -11,6 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sirocco import measure  # noqa: E402
+from sirocco import netlist as netlists  # noqa: E402
 from sirocco.measure import MeasureError  # noqa: E402
 
 COSIM_LIB = ROOT / "build" / "cosim" / "sirocco_cosim.so"
@@ -295,7 +296,14 @@ def main():
     # ngbehavior=hsa and ng_nomodcheck, as in signoff's own runs, cut the expansion of the
     # kit's device subcircuits from about 270 s to 16 s.
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    (folder / "convert.sp").write_text(deck(header, netlist, vdd, vrefp, vrefn))
+    # The drawn pair's parallel units merged into one device of m units each (sirocco.netlist)
+    try:
+        merged, units, devices = netlists.merge_parallel(pathlib.Path(netlist).read_text(), "slice_pair")
+    except (OSError, netlists.NetlistError) as error:
+        sys.exit(f"convert: cannot merge the drawn pair's units: {error}")
+    (folder / "merged.spice").write_text(merged)
+    print(f"# drawn pair: {units} extracted MOS units simulated as {devices} devices", flush=True)
+    (folder / "convert.sp").write_text(deck(header, str((folder / "merged.spice").resolve()), vdd, vrefp, vrefn))
 
     # Without mismatch the model runs beside the transistors, on its own core.
     model_folder = None

@@ -7,6 +7,9 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sirocco import netlist as netlists  # noqa: E402
 SLICES = ["A", "B"]
 SIDES = ["a", "b"]
 TAP_LEVEL = 1.1                 # tap 128
@@ -358,12 +361,24 @@ def levels_driver(model):
     return make
 
 
+def merged_netlist(netlist, folder):
+    """A copy of netlist in folder with the drawn pair's parallel units merged (sirocco.netlist)."""
+    try:
+        text, _, _ = netlists.merge_parallel(pathlib.Path(netlist).read_text(), "slice_pair")
+    except (OSError, netlists.NetlistError) as error:
+        fail(f"cannot merge the drawn pair's units: {error}")
+    path = pathlib.Path(folder) / "merged.spice"
+    path.write_text(text)
+    return path.resolve()
+
+
 def run(header, netlist, folder, corner, vdd, make_driver, name):
     """Writes the pair's deck and a driver into folder, runs ngspice on them; returns its output and log."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    (folder / "slice_pair.cir").write_text(deck(os.path.abspath(header), os.path.abspath(netlist), corner, vdd))
+    merged = merged_netlist(netlist, folder)
+    (folder / "slice_pair.cir").write_text(deck(os.path.abspath(header), str(merged), corner, vdd))
     (folder / f"{name}.sp").write_text(make_driver("slice_pair.cir", vdd))
 
     log_path = folder / f"{name}.log"
