@@ -60,12 +60,13 @@ test:
 convert: cosim
 	signoff sim signoff/sirocco.toml convert --corner tt --samples 0
 
-# The drawn pair's configuration runs beside the converter's on two more cores, at a lower
-# priority, because its runs are short and would otherwise wait for the converter's last run.
+# The drawn pair's configuration runs beside the converter's on two more jobs, because its runs
+# are short and would otherwise wait for the converter's last run. It keeps the normal priority:
+# at nice 10 its pair runs got no core beside the convert runs and timed out.
 PAIR_JOBS ?= 2
 signoff: cosim layout
 	@mkdir -p build
-	@nice -n 10 signoff run signoff/slice_pair.toml -j $(PAIR_JOBS) > build/slice_pair.signoff.log 2>&1 & pair=$$!; \
+	@signoff run signoff/slice_pair.toml -j $(PAIR_JOBS) > build/slice_pair.signoff.log 2>&1 & pair=$$!; \
 	echo "signoff run signoff/sirocco.toml"; signoff run signoff/sirocco.toml -j $(SIGNOFF_JOBS); converter=$$?; \
 	wait $$pair; drawn=$$?; \
 	echo "signoff run signoff/slice_pair.toml"; cat build/slice_pair.signoff.log; \

@@ -450,6 +450,36 @@ Model runs starving the convert runs
    model and drift benches now run at nice 10, so they take only the cores that the convert
    runs leave, and the convert bench's own model child runs its block runs in turn on one core.
 
+Whole run over 90 minutes
+   The landing CI run of 86a89fa took 106 min 22 s and failed: the drawn pair's
+   configuration, at nice 10 beside the converter's, got no core while the convert runs and
+   the niced model runs shared the machine, and four of its nine pair runs did not finish
+   within 20 minutes. A model bench run took 1,343 to 1,456 s of CPU, and a convert run 1,730
+   to 2,102 s, of which the device equations take two thirds (2,980 BSIM4 instances, about
+   15 ms a Newton iteration). Four changes, each checked on its own:
+
+   - a slice strobe's transient stops once the output latch holds its decision (CMP past
+     three quarters of the supply or below a quarter, with set and reset split), where it ran
+     to 255 ns: the slice tables of six slices at tt and at ss_cold (sample 1) came out
+     byte-identical, at 118 and 126 s of CPU against 178 and 183 s; the model bench's
+     figures at tt (two samples) and the drift bench's (three samples) are unchanged;
+   - without mismatch the 21 schematic slices are one circuit, so the model child of the
+     convert bench simulates one of them (three slices at tt gave equal tables);
+   - Magic writes each unit of the drawn pair's multi-unit devices as a device of its own,
+     466 in all, 264 of them trim units; the benches merge the units that share all four nets
+     into one device of m units with mult = m, as the schematic writes them (sirocco.netlist),
+     214 devices. Without mismatch the pair's thresholds, codes and trim ends agree to 0.1 uV
+     with the unmerged netlist at 137 s of CPU against 246 s; the first 10 us of a convert run
+     took 144 s against 163 s. With mismatch every unit's draw becomes one draw for its group
+     with the same spread, so the pair's samples differ from the unmerged ones: the pair
+     bench gave trimmed offsets of 0.03 to 0.52 mV over its nine runs;
+   - the trim's ends at 0.7 V and 1.5 V, which feed only the plan's check of the trim step
+     over the range, are taken on slices 0, 10 and 22, 12 strobes fewer on each other slice;
+     the other slices' offsets at 1.5 V then move within the search's 0.05 mV resolution,
+     because each search starts from the last strobe's pedestal.
+
+   The drawn pair's configuration runs at the normal priority again.
+
 Cells missing from a command bench
    A command bench without a cell list gets an empty netlist from the sign-off tool, and
    ngspice stopped at the first unknown subcircuit. The convert and model benches list the
