@@ -7,11 +7,16 @@ COSIM_SOURCES := rtl/sirocco_cosim.sv rtl/sirocco_ctrl.sv
 
 .PHONY: all netlists layout picture crossed pair-codes cosim test convert check signoff clean
 
-# One run a core, but no more runs than fit in memory: each whole-converter run
-# holds about 2.5 GB while ngspice expands its netlist.
+# A whole-converter run holds about 2.5 GB while ngspice expands its netlist, so no more convert
+# runs simulate at once than there are cores and memory for (benches/convert.py waits for one of
+# these slots). The sign-off runs take twice as many jobs: the specification's rows put the two
+# convert runs without mismatch at ss_cold and ff_hot behind the model and drift runs, and with
+# one job a slot they started only after two thirds of the whole run.
 CORES := $(shell nproc)
 MEMORY_JOBS := $(shell awk '/^MemAvailable:/ {print int($$2 / 2600000)}' /proc/meminfo)
-SIGNOFF_JOBS ?= $(shell j=$(CORES); m=$(MEMORY_JOBS); [ $$m -lt $$j ] && j=$$m; [ $$j -lt 1 ] && j=1; echo $$j)
+CONVERT_SLOTS := $(shell j=$(CORES); m=$(MEMORY_JOBS); [ $$m -lt $$j ] && j=$$m; [ $$j -lt 1 ] && j=1; echo $$j)
+SIGNOFF_JOBS ?= $(shell echo $$(( 2 * $(CONVERT_SLOTS) )))
+export SIROCCO_CONVERT_SLOTS := $(CONVERT_SLOTS)
 
 all: cosim
 

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 """Whole-converter bench: reset, calibration, six DC conversions and the offset readout."""
 
+import fcntl
 import math
 import os
 import pathlib
 import subprocess
 import sys
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -283,6 +285,37 @@ def agreement(folder, codes):
     return {"model_agreement_lsb": measure.worst_code_error(model, codes)}
 
 
+# MEMORY SLOTS
+# A convert run holds about 2.2 GB, so no more of them simulate at once than memory allows, while
+# the sign-off run may start more jobs than that. A run waits for one of the slots and holds it
+# until it ends; the lock goes with the process.
+SLOT_GB = 2.6
+SLOT_FOLDER = ROOT / "build" / "convert_slots"
+
+
+def slot_count():
+    given = os.environ.get("SIROCCO_CONVERT_SLOTS")
+    if given:
+        return max(1, int(given))
+    with open("/proc/meminfo") as handle:
+        total_kb = next(int(line.split()[1]) for line in handle if line.startswith("MemTotal:"))
+    return max(1, min(os.cpu_count() or 1, int(total_kb / (SLOT_GB * 1e6))))
+
+
+def take_slot():
+    SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
+    count = slot_count()
+    while True:
+        for index in range(count):
+            handle = open(SLOT_FOLDER / f"slot_{index}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                return handle, index, count
+            except BlockingIOError:
+                handle.close()
+        time.sleep(5)
+
+
 def main():
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     folder = pathlib.Path(env("SIGNOFF_DIR"))
@@ -291,6 +324,10 @@ def main():
     vrefn = float(os.environ.get("SIGNOFF_VREFN", "0.7"))
     if not COSIM_LIB.is_file():
         sys.exit(f"convert: {COSIM_LIB} is missing; run 'make cosim' first")
+
+    waited = time.monotonic()
+    slot, index, count = take_slot()  # held until the run ends
+    print(f"# memory slot {index + 1} of {count}, after {time.monotonic() - waited:.0f} s", flush=True)
 
     folder.mkdir(parents=True, exist_ok=True)
     # ngbehavior=hsa and ng_nomodcheck, as in signoff's own runs, cut the expansion of the
