@@ -301,11 +301,12 @@ had tried, 56.6 and 57.4 LSB, run through the landed converter at tt and ff_hot.
      - Nine model runs, nine fault reruns on dnl and the agreement's block runs take CI to
        about 70 to 85 minutes on 8 cores.
      - The trim-weight fault reruns two model runs, and .ci/run stays under 90 minutes.
-     - The trim-weight fault reruns the two model runs of row dnl_two_samples. The slice runs
-       of the model bench are split over three ngspice runs beside the drawn pair's, and the
-       two configurations run side by side. A .ci/run of 6c02a7d on a clean clone was stopped
-       at 91 minutes before its end, because the split model runs took the cores from the
-       convert runs; the model and drift benches now run at a lower priority. Listed as
+     - The trim-weight fault reruns the two model runs of row dnl_two_samples. A model run
+       takes 614 to 838 s of CPU, after its slice strobes end at the latch's decision, the
+       drawn pair's parallel units are merged and the trim's ends at 0.7 and 1.5 V are taken on
+       three slices. Convert runs wait for memory slots while the sign-off run takes twice as
+       many jobs, so the last two convert runs no longer wait behind the model runs. A .ci/run
+       of 89f9883 on a clean clone took 82 min 19 s; the plan's 40 minutes stays listed as
        ci_time.
    * - W6
      - moderate

@@ -480,6 +480,20 @@ Whole run over 90 minutes
 
    The drawn pair's configuration runs at the normal priority again.
 
+   A clean-clone run of f60793a with these changes took 620 to 705 s of CPU a model run and
+   1,509 to 1,761 s a convert run, but it was stopped at 60 minutes because of the order of
+   its jobs. The sign-off tool starts the runs in the order of the specification's rows, one a
+   job, and with one job a memory slot (eight) the two convert runs without mismatch at
+   ss_cold and ff_hot, which only the row model_agreement asks for, came after the nine model
+   and three drift runs and started at 60 minutes, so the whole run would have ended near
+   100 minutes. The sign-off run now takes twice as many jobs as there are memory slots, and
+   each convert run waits for one of the slots (benches/convert.py), so those two start as
+   soon as the first eight convert runs end. The droop deck holds 2.1 GB as well, and with
+   both droop runs beside the eight convert runs the machine kept about 0.7 GB free. A
+   clean-clone run of 89f9883 then ended with exit 0 in 82 min 19 s: the first eight convert
+   runs took about 40 minutes beside the droop runs and the drawn pair's configuration, the
+   last two started at 44 minutes, and the faults took the last 8 minutes.
+
 Cells missing from a command bench
    A command bench without a cell list gets an empty netlist from the sign-off tool, and
    ngspice stopped at the first unknown subcircuit. The convert and model benches list the

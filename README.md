@@ -65,6 +65,14 @@ floating at the sampled tap 128. With TEST high after calibration, the controlle
 two-cycle step with TRACK in place of CAL, so that a testbench can step VIN about tap 128 and
 read every comparator's trimmed offset.
 
+The logic bench (benches/logic.py, bench `logic`) runs two Icarus testbenches. The
+self-checking one, tb/sirocco_logic_tb.sv, drives the controller around the model with
+comparator offsets that it sets itself and checks every code against the ideal transfer
+function, both clamped windows and both ends of the range, the calibration length, the trim
+codes reached, TRIM_SAT at both ends of the trim, the TEST readout and a reset in the middle
+of a conversion, and prints the count of failures. tb/sirocco_reset_tb.sv counts the
+controller's output bits that are unknown after reset.
+
 ## Model
 
 model/sirocco_model.sv is the analog core in real numbers, read by Icarus (`iverilog -g2012`)
@@ -88,18 +96,23 @@ code-density DNL, INL and missing codes (ramp) and SNDR (sine). Without mismatch
 bench runs the same block runs and the model on its six inputs beside the transistors, and
 prints how far the two codes differ.
 
+Each slice strobe of the block runs ends once the slice's output latch holds its decision. Magic
+writes each unit of the drawn pair's multi-unit devices (the trim units above all) as a device
+of its own, so the benches simulate the extracted pair with the units that share all four nets
+merged into one device of m units and mult = m, as the schematic writes them
+(sirocco/netlist.py). The nets and their capacitance stay as extracted, and each group's
+mismatch is one draw with the spread of its units' average.
+
 ## Results
 
-The figures below come from a run of .ci/run on a clean clone of main at commit 6c02a7d (the
-CI run), which was stopped at 91 minutes before its last runs: the convert runs at ss_cold and
-ff_hot without mismatch, the model and droop runs at ff, 1.62 V, 125 C, and the planted faults.
-Those figures come from runs of the same benches on 6aacb42 outside CI (the model rows, model
-agreement and the trim-weight fault), whose figures equal the CI run's wherever both ran. The
-source says whether a figure comes from the real-number model, from the schematic (every block
-but slices 11 and 12) or from the extracted pair (slices 11 and 12 as drawn); the convert bench
-runs the schematic with the extracted pair. The specification's limits are in
-signoff/sirocco.limits.toml and signoff/slice_pair.limits.toml, and the project's own rows in
-signoff/sirocco.toml. Rows that are not met or not built are listed in signoff/pending.
+The figures below come from a run of .ci/run on a clean clone of main at commit 89f9883 (the
+CI run), which ended with exit 0 in 82 min 19 s on 8 cores. The source says whether a figure
+comes from the real-number model, from the schematic (every block but slices 11 and 12) or from
+the extracted pair (slices 11 and 12 as drawn, with their parallel units merged as described
+under Model); the convert bench runs the schematic with the extracted pair. The specification's
+limits are in signoff/sirocco.limits.toml and signoff/slice_pair.limits.toml, and the project's
+own rows in signoff/sirocco.toml. Rows that are not met or not built are listed in
+signoff/pending.
 
 | Figure | Limit | Result | Source |
 |---|---|---|---|
@@ -108,28 +121,29 @@ signoff/sirocco.toml. Rows that are not met or not built are listed in signoff/p
 | Trimmed offset at tap 128, every comparator | 1.2 mV | within 0.6 mV for all 23 comparators in every run, met | schematic, convert bench |
 | Calibration cycles from reset release | 24 | 18 at every corner and sample | schematic, convert bench |
 | TRIM_SAT | | 0 in every run | schematic, convert bench |
-| Analog supply plus reference power, tt | 25 uW (stretch 12 uW) | 16.2 to 16.3 uW, met; stretch not met | schematic, convert bench |
+| Analog supply plus reference power, tt | 25 uW (stretch 12 uW) | 16.24 uW, met; stretch not met | schematic, convert bench |
 | Model against transistors, six DC inputs without mismatch | 1 LSB | 0 (tt), 1 (ss_cold), 0 (ff_hot), met | model and schematic, convert bench |
-| DNL, three corners, three samples each | 0.9 LSB | 0.50 to 0.58 LSB (tt), 0.42 to 0.55 (ss_cold), 0.46 to 0.78 (ff_hot), met | model |
+| DNL, three corners, three samples each | 0.9 LSB | 0.47 to 0.57 LSB (tt), 0.42 to 0.55 (ss_cold), 0.50 to 0.60 (ff_hot), met | model |
 | Missing codes | 0 | 0 in every run, met | model |
-| INL | 1 LSB | 0.40 to 0.74 LSB (tt), 0.43 to 0.47 (ss_cold), 0.50 to 0.61 (ff_hot), met | model |
-| SNDR, -1 dBFS coherent sine | 45 dB | 47.4 to 47.8 dB (tt), 47.7 to 47.9 (ss_cold), 47.0 to 47.4 (ff_hot), met | model |
-| DNL, INL, missing codes and SNDR at ff, 1.62 V, 125 C (project rows, three samples) | 0.9 LSB, 1 LSB, 0, 45 dB | DNL 0.84 to 1.26 LSB and INL 1.03 to 1.25 LSB, not met; no missing codes and 45.7 to 46.3 dB, met | model |
-| DNL at tt with two samples (project row of the trim-weight fault) | 0.9 LSB | 0.50 LSB in both samples, met; 1.46 and 1.53 LSB with the trim-weight fault, caught | model |
+| INL | 1 LSB | 0.36 to 0.69 LSB (tt), 0.39 to 0.58 (ss_cold), 0.50 to 0.74 (ff_hot), met | model |
+| SNDR, -1 dBFS coherent sine | 45 dB | 47.5 to 47.8 dB (tt), 47.7 to 47.9 (ss_cold), 47.1 to 47.3 (ff_hot), met | model |
+| DNL, INL, missing codes and SNDR at ff, 1.62 V, 125 C (project rows, three samples) | 0.9 LSB, 1 LSB, 0, 45 dB | DNL 0.83 to 1.22 LSB and INL 0.88 to 1.18 LSB, not met; no missing codes and 45.7 to 46.4 dB, met | model |
+| DNL at tt with two samples (project row of the trim-weight fault) | 0.9 LSB | 0.47 and 0.51 LSB, met; the trim-weight fault was caught | model |
 | Trimmed offset at tap 128 with the noise that calibration freezes (project stretch row) | 1.2 mV | up to 1.16 mV (tt), 1.28 (ss_cold), 1.47 (ff_hot), 1.43 (ff, 1.62 V, 125 C), stretch not met | model |
-| Hold droop, ff_hot and ff, 1.62 V, 125 C, at 0.7 V and 1.5 V | 0.8 mV | 0.34 and 0.08 mV at ff_hot, met; ff, 1.62 V, 125 C not rerun since 8fbbeb4 (0.33 and 0.14 mV there) | schematic, droop deck |
+| Hold droop, ff_hot and ff, 1.62 V, 125 C, at 0.7 V and 1.5 V | 0.8 mV | 0.34 and 0.08 mV at ff_hot, 0.32 and 0.13 mV at ff, 1.62 V, 125 C, met | schematic, droop deck |
+| Controller logic bench and reset test | 0 failures, 0 unknown outputs | 0 and 0, met; the window-start fault was caught | controller RTL and model, Icarus |
 | Raw comparator offset, worst of 23 | reported | 5.9 to 7.5 mV (tt), 6.1 to 7.5 (ss_cold), 6.3 to 7.9 (ff_hot) | schematic and extracted, model bench |
-| Trimmed offset at 0.7 / 1.1 / 1.5 V, worst of 23 | reported (plan: 1.0 mV) | 1.61 / 0.43 / 1.75 mV (tt), 1.38 / 0.33 / 1.38 (ss_cold), 2.80 / 1.03 / 2.01 (ff_hot), 0.83 / 0.53 / 4.23 (ff, 1.62 V, 125 C) | schematic and extracted, model bench |
-| Trim step at 0.7 / 1.1 / 1.5 V, schematic slices | 0.7 mV, within 10% over the range | 0.46 / 0.45 / 0.44 (tt), 0.36 / 0.37 / 0.35 (ss_cold), 0.61 / 0.60 / 0.59 (ff_hot) | schematic, model bench |
-| Trim range at 1.1 V, smaller half, worst of 23 | 20 mV | 11.9 mV (tt), 9.1 (ss_cold), 15.7 (ff_hot), the drawn pair's, not met; the schematic slices give 27.0, 21.3 and 36.7 mV | extracted and schematic, model bench |
+| Trimmed offset at 0.7 / 1.1 / 1.5 V, worst of 23 | reported (plan: 1.0 mV) | 1.41 / 0.43 / 1.71 mV (tt), 1.38 / 0.33 / 1.38 (ss_cold), 2.72 / 1.03 / 1.63 (ff_hot), 0.62 / 0.53 / 4.23 (ff, 1.62 V, 125 C) | schematic and extracted, model bench |
+| Trim step at 0.7 / 1.1 / 1.5 V, schematic slices (0.7 and 1.5 V on slices 0, 10 and 22) | 0.7 mV, within 10% over the range | 0.46 / 0.45 / 0.44 (tt), 0.36 / 0.37 / 0.35 (ss_cold), 0.61 / 0.60 / 0.59 (ff_hot) | schematic, model bench |
+| Trim range at 1.1 V, smaller half, worst of 23 | 20 mV | 11.9 mV (tt), 9.3 (ss_cold), 15.9 (ff_hot), the drawn pair's, not met | extracted, model bench |
 | Comparator noise (estimate from .noise) and decision noise | reported | 0.15 and 0.34 mV (tt), 0.12 and 0.29 (ss_cold), 0.21 and 0.41 (ff_hot), worst of three samples | schematic, model bench |
 | Tracking time constant at 0.9 V, 23 HIN switches loading HOLD | plan: 125 ns | 28.8 ns (tt), 173 to 204 ns (ss_cold), 23.9 ns (ff_hot) | schematic, model bench |
 | Offset trimmed at 27 C, read at -40 C and 125 C (stretch) | 2 mV | 2.08 to 2.53 mV over three samples, stretch not met | schematic, drift bench, three samples at tt |
-| Trimmed offset of the drawn pair at tap 128, worst of two, three samples | 1.2 mV | 0.13 to 0.18 mV (tt), 0.13 to 0.18 (ss_cold), 0.32 to 0.52 (ff_hot), met | extracted, pair bench |
-| Trimmed offset of the drawn pair at 0.7 / 1.5 V, worst of two, three samples | reported | 2.95 / -0.85 mV (tt), 0.65 / -0.55 (ss_cold), 4.75 / -1.25 (ff_hot) | extracted, pair bench |
-| CPU time of one convert run | 10 minutes at ss_cold | 1,809 to 2,102 s with eight runs at once and model runs beside them, not met | ngspice accounting in each convert log |
-| CPU time of one model bench run | 6 minutes at ss_cold | 1,343 to 1,431 s at ss_cold with eight jobs at once, not met | each model bench log |
-| Wall time of .ci/run | 40 minutes on 8 cores (90 at most) | stopped at 90 min 56 s before its end, not met | the CI run |
+| Trimmed offset of the drawn pair at tap 128, worst of two, three samples | 1.2 mV | 0.08 to 0.18 mV (tt), 0.03 to 0.18 (ss_cold), 0.37 to 0.52 (ff_hot), met | extracted, pair bench |
+| Trimmed offset of the drawn pair at 0.7 / 1.5 V, worst of two, three samples | reported | 2.75 / -0.85 mV (tt), 0.65 / -0.75 (ss_cold), 4.45 / -1.35 (ff_hot) | extracted, pair bench |
+| CPU time of one convert run | 10 minutes at ss_cold | 1,521 to 1,759 s (1,592 to 1,759 s at ss_cold), not met | ngspice accounting in each convert log |
+| CPU time of one model bench run | 6 minutes at ss_cold | 653 to 692 s at ss_cold, 614 to 838 s over all corners, not met | each model bench log |
+| Wall time of .ci/run | 40 minutes on 8 cores (90 at most) | 82 min 19 s, within 90, not met against 40 | the CI run |
 
 Each comparator isolates its own input from HOLD for the strobe, as it isolates its reference
 from the tap, so no comparator sees the others' decisions. Each isolation switch has a driver
@@ -139,8 +153,7 @@ rows in the table). The drawn comparators' drains carry about 41 fF of wiring th
 schematic leaves out, so their trim step is about 0.19 mV at tt against 0.46 mV and their
 range is narrower (listed in signoff/pending). At ff, 1.62 V and 125 C the schematic slices'
 trimmed offsets bow to about -3.5 mV at 1.5 V while the drawn pair's stay near zero, so the
-model's DNL and INL there miss their rows (listed). The logic and flow rows wait for the logic
-bench and the flow script.
+model's DNL and INL there miss their rows (listed). The flow rows wait for the flow script.
 
 ## Tools
 
@@ -148,7 +161,7 @@ The project needs the sign-off command `signoff`, installed on the machine, whic
 bench at the corners and mismatch samples of the specification, draws nothing itself, runs
 DRC, extraction and LVS on the drawn pair, and judges each figure. Only a run whose last line
 is SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim, Verilator, Icarus Verilog
-(iverilog and vvp, for the model), Python 3 with numpy, pytest and the klayout module, GNU
+(iverilog and vvp, for the model and the logic bench), Python 3 with numpy, pytest and the klayout module, GNU
 make and a C++ compiler.
 
 ## Running
@@ -164,11 +177,13 @@ make crossed          # block benches at the crossed corners of benches/crossed.
 make pair-codes       # the drawn pair's offsets at five fixed trim codes at each corner, outside CI
 ```
 
-`make convert` runs `signoff sim signoff/sirocco.toml convert --corner tt --samples 0`. The
-sign-off runs use one job a core, held to what free memory allows (a convert run holds about
-2.5 GB). The drawn pair's configuration runs beside the converter's, and the model and drift
-benches run at a lower priority than the convert runs, whose length sets the whole run's. Runs
-land in build/signoff/, and .ci/run prints its wall time.
+`make convert` runs `signoff sim signoff/sirocco.toml convert --corner tt --samples 0`. A
+convert run holds about 2.2 GB, so no more convert runs simulate at once than there are cores
+and memory for: each waits for one of these slots, while the sign-off run takes twice as many
+jobs, so that the model and drift runs, which the specification's rows list before the last two
+convert runs, do not hold those back. The model and drift benches run at a lower priority
+than the convert runs, whose length sets the whole run's, and the drawn pair's configuration
+runs beside the converter's. Runs land in build/signoff/, and .ci/run prints its wall time.
 
 ## Documents
 
