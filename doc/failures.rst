@@ -491,8 +491,8 @@ Whole run over 90 minutes
    soon as the first eight convert runs end. The droop deck holds 2.1 GB as well, and with
    both droop runs beside the eight convert runs the machine kept about 0.7 GB free. A
    clean-clone run of 89f9883 then ended with exit 0 in 82 min 19 s: the first eight convert
-   runs took about 40 minutes beside the droop runs and the drawn pair's configuration, the
-   last two started at 44 minutes, and the faults took the last 8 minutes.
+   runs took 40 to 45 minutes beside the droop runs and the drawn pair's configuration, the
+   last two started at 45 minutes, and the faults took the last 8 minutes.
 
 Cells missing from a command bench
    A command bench without a cell list gets an empty netlist from the sign-off tool, and
