@@ -173,7 +173,7 @@ bash .ci/run          # installs what is missing, then runs the test command bel
 make check            # test command: co-simulation library, pair layout, unit tests, signoff run on each configuration
 make convert          # the main job: the whole converter at the typical corner
 make layout           # build/gds/slice_pair.gds from tools/draw_slice_pair.py
-make crossed          # block benches at the crossed corners of benches/crossed.toml, outside CI
+make crossed          # droop, model and pair benches at the crossed corners of benches/crossed.toml, outside CI
 make pair-codes       # the drawn pair's offsets at five fixed trim codes at each corner, outside CI
 ```
 
