@@ -335,12 +335,11 @@ def main():
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     # The drawn pair's parallel units merged into one device of m units each (sirocco.netlist)
     try:
-        merged, units, devices = netlists.merge_parallel(pathlib.Path(netlist).read_text(), "slice_pair")
-    except (OSError, netlists.NetlistError) as error:
+        merged, units, devices = netlists.write_merged(netlist, folder, "slice_pair")
+    except netlists.NetlistError as error:
         sys.exit(f"convert: cannot merge the drawn pair's units: {error}")
-    (folder / "merged.spice").write_text(merged)
     print(f"# drawn pair: {units} extracted MOS units simulated as {devices} devices", flush=True)
-    (folder / "convert.sp").write_text(deck(header, str((folder / "merged.spice").resolve()), vdd, vrefp, vrefn))
+    (folder / "convert.sp").write_text(deck(header, merged, vdd, vrefp, vrefn))
 
     # Without mismatch the model runs beside the transistors, on its own core.
     model_folder = None

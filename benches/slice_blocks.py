@@ -50,7 +50,6 @@ FIELDS = ["raw", "low0", "mid0", "high0", "low127", "mid127", "high127",
 # which follows the devices' bias rather than their mismatch, so they are taken on three slices.
 # The model takes every comparator's step at 1.1 V.
 ENDS_SLICES = (0, 10, 22)
-ENDS_FIELDS = ("low0", "high0", "low127", "high127")
 
 
 def fail(message):

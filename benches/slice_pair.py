@@ -361,24 +361,16 @@ def levels_driver(model):
     return make
 
 
-def merged_netlist(netlist, folder):
-    """A copy of netlist in folder with the drawn pair's parallel units merged (sirocco.netlist)."""
-    try:
-        text, _, _ = netlists.merge_parallel(pathlib.Path(netlist).read_text(), "slice_pair")
-    except (OSError, netlists.NetlistError) as error:
-        fail(f"cannot merge the drawn pair's units: {error}")
-    path = pathlib.Path(folder) / "merged.spice"
-    path.write_text(text)
-    return path.resolve()
-
-
 def run(header, netlist, folder, corner, vdd, make_driver, name):
     """Writes the pair's deck and a driver into folder, runs ngspice on them; returns its output and log."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    merged = merged_netlist(netlist, folder)
-    (folder / "slice_pair.cir").write_text(deck(os.path.abspath(header), str(merged), corner, vdd))
+    try:
+        merged, _, _ = netlists.write_merged(netlist, folder, "slice_pair")
+    except netlists.NetlistError as error:
+        fail(f"cannot merge the drawn pair's units: {error}")
+    (folder / "slice_pair.cir").write_text(deck(os.path.abspath(header), merged, corner, vdd))
     (folder / f"{name}.sp").write_text(make_driver("slice_pair.cir", vdd))
 
     log_path = folder / f"{name}.log"

@@ -1,3 +1,4 @@
+import os
 import re
 
 GEOMETRY = ("ad", "as", "pd", "ps")
@@ -93,3 +94,16 @@ def merge_parallel(text, subcircuit):
 
     result = lines[:start + 1] + others + merged + lines[end:]
     return "\n".join(result) + "\n", units, len(merged)
+
+
+def write_merged(netlist, folder, subcircuit):
+    """merge_parallel on the netlist file, written as merged.spice in folder; returns (path, units, devices)."""
+    try:
+        text = open(netlist).read()
+    except OSError as error:
+        raise NetlistError(f"cannot read {netlist}: {error}") from None
+    text, units, devices = merge_parallel(text, subcircuit)
+    path = os.path.join(os.path.abspath(folder), "merged.spice")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path, units, devices
