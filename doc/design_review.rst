@@ -262,18 +262,18 @@ had tried, 56.6 and 57.4 LSB, run through the landed converter at tt and ff_hot.
        the transistor search reached, plus the noise that the model's own calibration
        freezes into each trim. The fault aims at a DNL row at tt with two mismatch samples.
      - fault_trim_weights (tests/faults/trim_weights.patch) on row dnl_two_samples, which
-       reads 0.50 LSB in both samples without it: 1.46 and 1.53 LSB, with trimmed offsets of
-       6.2 to 7.0 mV at tap 128, in a run of the patched copy of 6aacb42 outside CI.
+       reads 0.47 and 0.51 LSB without it: 1.46 and 1.53 LSB, with trimmed offsets of 6.2 to
+       7.0 mV at tap 128, caught in the CI run of 89f9883.
    * - W2
      - moderate
      - ff at 1.62 V and 125 C lies inside the specification's ranges, and there a slice
        trimmed at 1.1 V read 4.08 mV off at 1.5 V, mostly a shift common to all comparators.
      - Project rows dnl, missing_codes, inl and sndr at ff_hot_low_supply with three samples.
-     - The project's rows at ff_hot_low_supply: no missing codes and an SNDR of 45.7 to
-       46.3 dB, met; a DNL of 0.84 to 1.26 LSB and an INL of 1.03 to 1.25 LSB, not met,
-       because there the drawn comparators sit near 0 mV at 1.5 V while the schematic slices
-       sit at -2.9 to -4.1 mV. Three attempts on the schematic slices left it (Design
-       failures, Comparator slice), and both rows are listed.
+     - The project's rows at ff_hot_low_supply in the CI run of 89f9883: no missing codes and
+       an SNDR of 45.7 to 46.4 dB, met; a DNL of 0.83 to 1.22 LSB and an INL of 0.88 to
+       1.18 LSB, not met, because there the drawn comparators stay within about 1.7 mV at
+       1.5 V while the schematic slices sit near -4 mV. Three attempts on the schematic slices
+       left it (Design failures, Comparator slice), and both rows are listed.
    * - W3
      - serious
      - Each decision carries comparator noise and two kT/C samples of 92 fF, and calibration
@@ -282,7 +282,7 @@ had tried, 56.6 and 57.4 LSB, run through the landed converter at tt and ff_hot.
      - The model carries decision noise at every strobe and the frozen calibration error in
        every threshold, and prints the trimmed offset with that error.
      - Row trimmed_offset_noisy (stretch, 1.2 mV): up to 1.16 mV at tt, 1.28 mV at ss_cold
-       and 1.47 mV at ff_hot over three samples, listed. One attempt, a majority of three
+       and 1.47 mV at ff_hot over three samples in the CI run of 89f9883, listed. One attempt, a majority of three
        strobes on the last trim bit on a scratch copy of the controller, left the worst
        trimmed offset as it was over 40 noise seeds (Design failures, Controller and
        co-simulation).
@@ -292,9 +292,9 @@ had tried, 56.6 and 57.4 LSB, run through the landed converter at tt and ff_hot.
        100 mV step into 0.948 V with about 230 ns against 125 ns.
      - The convert input at 79.5 LSB follows the 252.5 LSB input, and the model tracks with
        the block run's time constant at 0.7, 0.9, 1.1, 1.3 and 1.5 V.
-     - Convert reads 79.5 LSB as 79 at every corner and sample. The model bench gives 173 to
-       204 ns at 0.9 V at ss_cold and 24 to 30 ns at tt and ff_hot, and the sndr row holds
-       at 47.0 dB or more, so the switches stay as they are and the time constant is listed
+     - In the CI run of 89f9883 convert reads 79.5 LSB as 79 at every corner and sample. The
+       model bench gives 173 to 204 ns at 0.9 V at ss_cold and 24 to 30 ns at tt and ff_hot,
+       and the sndr row holds at 47.1 dB or more, so the switches stay as they are and the time constant is listed
        against the plan's 125 ns.
    * - W5
      - moderate
