@@ -494,6 +494,13 @@ Whole run over 90 minutes
    runs took 40 to 45 minutes beside the droop runs and the drawn pair's configuration, the
    last two started at 45 minutes, and the faults took the last 8 minutes.
 
+Flow bench behind the niced model runs
+   The stock-flow bench was first entered at nice 10 with a 30-minute time-out. The sign-off
+   run starts it after the specification's earlier rows, at about 45 minutes, among the niced
+   model and drift runs, where it would get about a tenth of a core for its 389 s of CPU and
+   could pass the time-out. It was taken out before it landed, and goes in at the normal
+   priority with a longer time-out.
+
 Cells missing from a command bench
    A command bench without a cell list gets an empty netlist from the sign-off tool, and
    ngspice stopped at the first unknown subcircuit. The convert and model benches list the
