@@ -81,9 +81,10 @@ check: cosim layout test signoff
 
 # Block benches at the crossed corners, outside CI; results go in doc/corners.rst.
 CROSSED := ss_cold_typical_rc,ff_hot_low_supply,ss_cold_low_rc,ff_hot_high_rc
+CROSSED_HOLD := $(CROSSED),tt_hot_low_supply,ss_hot_low_supply
 # The droop deck holds about 2.1 GB, so its runs take the convert runs' memory slots.
 crossed: cosim layout
-	signoff sim benches/crossed.toml droop --corner $(CROSSED) -j $(CONVERT_SLOTS) --out build/signoff/crossed.droop
+	signoff sim benches/crossed.toml droop --corner $(CROSSED_HOLD) -j $(CONVERT_SLOTS) --out build/signoff/crossed.droop
 	signoff sim benches/crossed.toml model --corner $(CROSSED) --samples 2 -j $(CONVERT_SLOTS) --out build/signoff/crossed.model
 	signoff sim benches/crossed_pair.toml pair --corner $(CROSSED) --samples 2 -j $(CONVERT_SLOTS) --out build/signoff/crossed.pair
 

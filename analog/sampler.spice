@@ -67,11 +67,14 @@ XGATECN GATEC GATEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 XGATECP GATEC GATEB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * TRANSMISSION GATE
-XMAINN IN GATE OUT VSSA sky130_fd_pr__nfet_01v8_lvt w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58   ; 46 kOhm at most with the pfet at ss_cold, near 0.97 V
-XMAINP IN GATEB OUT VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; an nfet-heavy pair flattens the pedestal across corners
+* Off at 1.62 V, the pfet's gate is only 0.12 V above a 1.5 V input. A 0.15 um channel then leaks
+* HOLD towards a VIN that has moved on, about 7 mV/us at ff and 125 C, so the channel is 0.18 um
+* long and wider for the band near 1 V at ss_cold.
+XMAINN IN GATE OUT VSSA sky130_fd_pr__nfet_01v8_lvt w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58   ; 51 kOhm at most with the pfet at ss_cold, near 0.97 V
+XMAINP IN GATEB OUT VDDA sky130_fd_pr__pfet_01v8 w=14 l=0.18 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * CHARGE DUMMIES
-XDUMMYN OUT GATEB OUT VSSA sky130_fd_pr__nfet_01v8_lvt w=8.3 l=0.15 ad=2.407 as=2.407 pd=17.18 ps=17.18   ; widths fitted to a flat pedestal from 0.7 V to 1.5 V
-XDUMMYP OUT GATEC OUT VDDA sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XDUMMYN OUT GATEB OUT VSSA sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58   ; sizes fitted to a flat pedestal from 0.7 V to 1.5 V
+XDUMMYP OUT GATEC OUT VDDA sky130_fd_pr__pfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78   ; long channel, so it takes its charge near the top of the range, where the pfet leaves most on HOLD at 1.62 V
 
 .ends sampler_switch

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Whole-converter bench: reset, calibration, six DC conversions and the offset readout."""
 
+import argparse
 import fcntl
 import math
 import os
@@ -53,9 +54,17 @@ def pwl(points):
     return " ".join(f"{time:.4f}u {value}" for time, value in points)
 
 
-def input_points(vrefn, lsb):
+def input_points(vrefn, lsb, calibration_vin=None):
     points, level = [], vrefn + INPUTS_LSB[0] * lsb
-    points.append((0.0, f"{level:.7f}"))
+    if calibration_vin is None:
+        points.append((0.0, f"{level:.7f}"))
+    else:
+        # TRACK rises at the calibration-done edge, after the last trim was decided one edge
+        # earlier, and falls at the first sample, so VIN reaches the first input at the start
+        # of the first conversion's tracking.
+        points.append((0.0, f"{calibration_vin:.7f}"))
+        points.append((CAL_DONE_EDGE, f"{calibration_vin:.7f}"))
+        points.append((CAL_DONE_EDGE + INPUT_RAMP, f"{level:.7f}"))
     for index, code in enumerate(INPUTS_LSB[1:], start=1):
         change = FIRST_SAMPLE + 4 * (index - 1) + 0.2
         points.append((change, f"{level:.7f}"))
@@ -73,7 +82,7 @@ def bracket_points():
     return points
 
 
-def deck(header, netlist, vdd, vrefp, vrefn):
+def deck(header, netlist, vdd, vrefp, vrefn, calibration_vin=None):
     lsb = (vrefp - vrefn) / 256
     controller = (ROOT / "benches" / "controller.inc").read_text()
     controller = controller.replace("@COSIM_LIB@", str(COSIM_LIB))
@@ -113,8 +122,8 @@ CRST RST_N 0 5f
 * INPUT THROUGH THE 10 KOHM SOURCE
 * The offset readout steps VIN about the tap 128 voltage of this same run. Its first two steps
 * are not read, because tap 128 is still recovering from the charge of every reference node
-* that has just moved onto it.
-VCONV VCONV 0 PWL({pwl(input_points(vrefn, lsb))})
+* that has just moved onto it.{calibration_note(calibration_vin)}
+VCONV VCONV 0 PWL({pwl(input_points(vrefn, lsb, calibration_vin))})
 VDELTA DELTA 0 PWL({pwl(bracket_points())})
 VMODE MODE 0 PWL({pwl([(0, 0), (BRACKET_MODE, 0), (BRACKET_MODE + INPUT_RAMP, 1)])})
 BVIN VIN_SRC 0 V = v(VCONV) + v(MODE) * (v(xcore.t128) + v(DELTA) - v(VCONV))
@@ -148,6 +157,13 @@ quit
 .endc
 .end
 """
+
+
+def calibration_note(calibration_vin):
+    if calibration_vin is None:
+        return ""
+    return (f"\n* Calibration runs with VIN at {calibration_vin:g} V, and VIN moves to the first input"
+            f"\n* at the calibration-done edge, {CAL_DONE_EDGE:g} us.")
 
 
 def calibration(waves, time, threshold):
@@ -316,7 +332,7 @@ def take_slot():
         time.sleep(5)
 
 
-def main():
+def main(calibration_vin=None):
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     folder = pathlib.Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
@@ -339,11 +355,12 @@ def main():
     except netlists.NetlistError as error:
         sys.exit(f"convert: cannot merge the drawn pair's units: {error}")
     print(f"# drawn pair: {units} extracted MOS units simulated as {devices} devices", flush=True)
-    (folder / "convert.sp").write_text(deck(header, merged, vdd, vrefp, vrefn))
+    (folder / "convert.sp").write_text(deck(header, merged, vdd, vrefp, vrefn, calibration_vin))
 
-    # Without mismatch the model runs beside the transistors, on its own core.
+    # Without mismatch the model runs beside the transistors, on its own core. Its agreement is
+    # judged only on the runs that calibrate at the first input.
     model_folder = None
-    if not os.environ.get("SIGNOFF_SEED"):
+    if not os.environ.get("SIGNOFF_SEED") and calibration_vin is None:
         model_folder = folder / "model"
         model_folder.mkdir(exist_ok=True)
         model_child = start([sys.executable, str(pathlib.Path(__file__).resolve()), "--model",
@@ -379,8 +396,15 @@ def main():
         print(f"convert: not measured, {reason}", file=sys.stderr)
 
 
+def arguments():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--calibration-vin", type=float, metavar="V",
+                        help="hold VIN at V volts through calibration; no model run")
+    return parser.parse_args()
+
+
 if __name__ == "__main__":
     if sys.argv[1:2] == ["--model"]:
         model_codes(pathlib.Path(sys.argv[2]))
     else:
-        main()
+        main(arguments().calibration_vin)
