@@ -153,13 +153,13 @@ through by hand. These findings changed the design as follows.
      - The sampler was a bootstrapped nfet where the specification names a transmission
        gate. The 50 ns tracking budget that led there was wrong, because TRACK is high for
        1 us and 125 ns of time constant is enough.
-     - A transmission gate of an 11/0.15 um nfet_01v8_lvt and an 8/0.15 um pfet_01v8,
-       at most 46.2 kOhm at ss_cold (near 0.97 V). The calibration switch's HOLD side is an
-       exact copy, in a T-switch that stops its leakage at the fast corner with the low
-       supply, and the 0.2 pF input capacitor is gone.
-     - A pedestal and tracking block run on a scratch deck (not committed) at tt, ss_cold
-       and ff_hot: tracking error at most 0.13 mV 1 us after a step that ends at 0.97 V.
-       The droop row, and convert.
+     - A transmission gate of a 13/0.15 um nfet_01v8_lvt and a 14/0.18 um pfet_01v8, at
+       most 51 kOhm at ss_cold (near 0.97 V). The calibration switch's HOLD side is an exact
+       copy, in a T-switch that stops its leakage at the fast corner with the low supply, and
+       the 0.2 pF input capacitor is gone.
+     - A sampler deck with the 23 slices' load (scratch, not committed) at ss_cold:
+       1 us after a step from 1.489 V to 0.948 V HOLD is 0.69 mV short, and 1.4 mV after
+       one from 0.71 V to 1.0 V. The droop rows, and convert.
    * - V2
      - serious
      - At ss_cold the tap gates (0.42/0.35 nfet with 0.84/0.35 pfet) measured 1.1 to
@@ -209,7 +209,7 @@ through by hand. These findings changed the design as follows.
      - moderate
      - The slice block bench drove HOLD through an ideal switch.
      - HOLD is driven through the sampler's transmission gate scaled to one slice's share
-       (0.48/0.15 um lvt nfet, 0.42/0.15 um pfet), with HOLD read as held. The whole switch
+       (0.57/0.15 um lvt nfet, 0.61/0.18 um pfet), with HOLD read as held. The whole switch
        on a 1/23 share weighed its level-dependent capacitance 23 times and moved the
        trimmed offsets at 0.7 V and 1.5 V by 1 to 3 mV.
      - The model bench (benches/slice_blocks.py) and the drift bench.
@@ -224,12 +224,11 @@ through by hand. These findings changed the design as follows.
      - serious
      - A transmission gate sized for tracking puts a pedestal on HOLD that rises towards
        1.5 V, where calibration at 1.1 V does not see it.
-     - Charge dummies in the sampler (8.3/0.15 um lvt nfet and 1.4/0.15 um pfet, each
-       turned on a stage after its own device opens), widths fitted to a flat pedestal
+     - Charge dummies in the sampler (9/0.15 um lvt nfet and 2.6/0.5 um pfet, each
+       turned on a stage after its own device opens), sizes fitted to a flat pedestal
        from pedestal block runs.
-     - Pedestal block runs at 0.7, 0.9, 1.1, 1.3 and 1.5 V on scratch decks (not
-       committed): the change about 1.1 V is at most 0.36 mV (ff_hot, 1.5 V) against
-       0.4 mV.
+     - The model bench's pedestal at 0.7, 0.9, 1.1, 1.3 and 1.5 V: the change about 1.1 V
+       is at most 0.58 mV (ss_cold, 1.5 V) against 0.4 mV, listed in signoff/pending.
    * - V8
      - serious as planned, covered
      - A reference node tied to its tap during the decision near either end of the string
@@ -241,8 +240,8 @@ Review of the corners and the drawn pair
 ----------------------------------------
 
 The plan for the model, the logic and CI was read against the landed converter and worked
-through with short calculations (W1 to W6). W7 came from inputs that no bench of the project
-had tried, 56.6 and 57.4 LSB, run through the landed converter at tt and ff_hot.
+through with short calculations (W1 to W6). W7 and W8 came from inputs that no bench of the
+project had tried, run through the landed converter.
 
 .. list-table::
    :header-rows: 1
@@ -327,3 +326,9 @@ had tried, 56.6 and 57.4 LSB, run through the landed converter at tt and ff_hot.
        the netlists and layout of 3a441ab, outside CI: 56 and 57 at both corners. The pair
        bench prints the drawn comparators' trimmed offsets at five levels at every corner,
        and the model takes comparators 11 and 12 from the extracted pair.
+   * - W8
+     - serious
+     - At ff, 1.62 V, 125 C the sampling pfet leaked HOLD towards a VIN that moved after
+       sampling, 13.9 mV by the fine decision.
+     - A 0.18 um pfet channel, the switch widened, the dummies refitted.
+     - Rows droop_moved_input, trimmed_offset_low_supply and convert_low_supply.

@@ -59,6 +59,40 @@ The exact copy never matched a sample
    pfet's width set by a pedestal block run, brings the difference to 0.061 mV or less at tt,
    ss_cold and ff_hot.
 
+Sampling switch leaking towards a moved input
+   At ff, 1.62 V and 125 C the sampling switch's 8/0.15 um pfet, off with its gate only
+   0.12 V above a 1.5 V input, leaked about 7.5 mV/us into the hold capacitor whenever VIN
+   and HOLD differed. The droop deck's conversion with VIN moving to the other end of the
+   range 0.2 us after the sample moved HOLD by 13.9 mV (from 0.7 V) and 12.4 mV (from 1.5 V)
+   to the fine decision, and with VIN at 1.5 V through calibration every trim code rose by 2
+   (schematic slices) or 5 (drawn pair) against a run with VIN at 0.71 V. No bench had
+   moved VIN at the low supply and 125 C: the droop deck held VIN at the sampled level, and
+   the convert bench calibrates with VIN near 0.7 V and runs at 1.62 V only at ss_cold.
+
+   The pfet's channel is now 0.18 um, the next bin of the kit's model, which cuts the leakage
+   by more than an order of magnitude, and the switch is widened (14 um pfet, 13 um lvt nfet)
+   to stay near its old resistance near 1 V at ss_cold. The droop deck's moved-input
+   conversion then gives 0.17 and 0.20 mV at that corner. Two sizings were left out:
+
+   - a 10/0.18 um pfet with the 11 um nfet and a 3/0.18 um pfet dummy: the pedestal stayed as
+     flat as before, but the switch reached 66 kOhm near 0.97 V at ss_cold (46 kOhm before),
+     and a step from 0.71 V to 1.0 V was 3.4 mV short after 1 us of tracking (0.44 mV
+     before);
+   - the 14/0.18 um pfet with a 9/0.15 um nfet dummy and a 5.5/0.18 um pfet dummy: at ff,
+     1.62 V, 125 C the held level at the fine strobe bowed 0.41 mV below the line between
+     0.7 V and 1.5 V at 1.1 V (0.21 mV before), and the model bench's INL there rose from
+     1.175 to 1.287 LSB on sample 1. Over six noise seeds of that sample the model averaged
+     1.27 LSB against 1.11, so the rise is not the noise of one seed.
+
+   The pfet dummy is now 2.6/0.5 um. Its long channel takes its charge near the top of the
+   range, which brings that bow back to 0.21 mV and the model's DNL and INL there to 0.79 to
+   1.23 and 0.84 to 1.21 LSB (1.215 and 1.175 at worst before). The held level now bows
+   upwards by up to 0.47 mV at 0.9 V at tt (0.22 mV before), and the model's SNDR at ff_hot
+   fell from 47.1 to 46.0 dB at worst, still within its row. The tracking error of the step
+   to 1.0 V is 1.4 mV. Resistances, steps and bows come from sampler decks with the 23
+   slices' load (scratch, not committed), and the model figures from `signoff sim` of the
+   model bench on commit 84df3a4.
+
 Drivers
 -------
 

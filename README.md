@@ -29,7 +29,7 @@ corrected.
 
 | Block | File | Contents |
 |---|---|---|
-| sampler | analog/sampler.spice | transmission gate of an 11/0.15 um nfet_01v8_lvt and an 8/0.15 um pfet_01v8 with charge dummies, and a calibration T-switch from tap 128 whose HOLD side is an exact copy of it |
+| sampler | analog/sampler.spice | transmission gate of a 13/0.15 um nfet_01v8_lvt and a 14/0.18 um pfet_01v8 with charge dummies, and a calibration T-switch from tap 128 whose HOLD side is an exact copy of it |
 | ladder | analog/ladder.spice | 256 res_high_po units of about 500 Ohm, 2.85 um wide, and an end dummy at each end (generated) |
 | slice_core | analog/slice_core.spice | StrongARM with an nfet_01v8_lvt pair and matched neutralisers, a mirrored tail current, a 7-bit MOS-capacitor trim, 18 lvt transmission-gate tap switches, an SR latch, and both inputs isolated for the strobe, each on 92 fF of cap_mim_m3_1 (the input side's 23 capacitors are the 2.1 pF hold capacitor) |
 | slice | analog/slice.spice | slice_core with estimated wire loads |
