@@ -22,10 +22,11 @@ One bank of 23 StrongARM comparators makes every decision. In the coarse step, c
 4 to 18 sit on taps 16, 32, .., 240 and the count of their ones gives the segment j. The
 other eight compare against tap 128 in the same strobe and are ignored, so that every strobe
 loads HOLD alike. In the fine step comparator k moves to tap s + k with
-s = clamp(16 j - 3, 1, 233), and the count of ones t gives the code s - 1 + t. The fine
-window reaches 4 LSB beyond its segment at each side, so a coarse decision that is wrong by up
-to 4 LSB, for example one taken before the taps and HOLD have recovered from kickback, is still
-corrected.
+s = clamp(16 j - 3, 1, 233), and the count of ones t gives the code s - 1 + t. Code n covers
+VIN from tap n to tap n + 1, where tap n lies n LSB above VREFN, so an ideal converter reads
+floor((VIN - VREFN) / LSB), clamped to 0 and 255. The fine window reaches 4 LSB beyond its
+segment at each side, so a coarse decision that is wrong by up to 4 LSB, for example one taken
+before the taps and HOLD have recovered from kickback, is still corrected.
 
 | Block | File | Contents |
 |---|---|---|
